@@ -1,0 +1,40 @@
+# mentank build
+
+PYTHON ?= python3
+XSCHEM = xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+CELLS = osc_core buffer detector comparator
+LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: all netlists coil sequencer test wakeup clean
+all: netlists coil sequencer
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: cells/%.sch xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@test -s $@
+
+coil: build/coil/coil.spice
+
+build/coil/coil.spice: data/coil_reference.toml mentank/coil.py
+	$(PYTHON) -m mentank.coil build --data $< --out build/coil
+
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.json: rtl/sequencer.sv synth/sequencer.ys
+	@mkdir -p build/sequencer
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer.json mentank/netlist.py
+	$(PYTHON) -m mentank.netlist $< $(STDCELL_SPICE) $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+wakeup: all
+	signoff sim signoff/mentank.toml wakeup --corner tt
+
+clean:
+	rm -rf build
