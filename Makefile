@@ -23,7 +23,7 @@ build/coil/coil.spice: data/coil_reference.toml mentank/coil.py
 
 sequencer: build/sequencer/sequencer.spice
 
-build/sequencer/sequencer.json: rtl/sequencer.sv synth/sequencer.ys
+build/sequencer/sequencer.json: rtl/sequencer.sv synth/sequencer.tcl
 	@mkdir -p build/sequencer
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/sequencer/yosys.log -c synth/sequencer.tcl
 
