@@ -1,0 +1,88 @@
+# Wake-up figures
+
+import numpy as np
+import pytest
+
+from mentank.measure import wakeup
+from mentank.measure.waveform import MeasureError
+
+VDD = 1.2
+
+
+def step(time, at, high=VDD):
+    return np.where(time >= at, high, 0.0)
+
+
+def synthetic(ready_at=110e-9, grow_from=20e-9, frequency=2.4e9):
+    """en at 10 ns, tail settled at 12 ns, swing growing from grow_from with an 3 ns time constant to 0.8 V."""
+    time = np.arange(0, 300e-9, 5e-12)
+    growth = np.where(time > grow_from, 1 - np.exp(-np.clip(time - grow_from, 0, None) / 3e-9), 0.0)
+    vdiff = 0.8 * growth * np.sin(2 * np.pi * frequency * time)
+    columns = {
+        "vdiff": vdiff,
+        "en": step(time, 10e-9),
+        "ready": step(time, ready_at),
+        "arm": step(time, 40e-9),
+        "margin": 0.2 * growth - 0.05,
+        "tail": np.where(time >= 12e-9, 2.5e-3, 0.0),
+    }
+    return time, columns
+
+
+def test_known_wakeup():
+    time, columns = synthetic()
+    found = wakeup.figures(time, columns, VDD, kick_s=20e-9)
+    assert found["ready_ns"] == pytest.approx(100, abs=0.1)
+    # 10% band of 3 ns growth: 20 ns + 3 ns * ln(10) = 26.9 ns, at half-cycle resolution
+    assert found["amplitude_settled_ns"] == pytest.approx(16.9, abs=0.3)
+    assert found["ready_after_amplitude_ns"] == pytest.approx(83.1, abs=0.3)
+    assert found["final_swing_v"] == pytest.approx(0.8, rel=0.01)
+    assert found["final_mhz"] == pytest.approx(2400, rel=1e-3)
+    assert found["tail_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert found["tail_at_kick_pct"] == pytest.approx(100, abs=0.1)
+    assert found["margin_arm_mv"] == pytest.approx(1e3 * (0.2 * (1 - np.exp(-20 / 3)) - 0.05), abs=1)
+
+
+def test_late_ready_reads_late():
+    time, columns = synthetic(ready_at=210e-9)
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["ready_ns"] == pytest.approx(200, abs=0.1)
+
+
+def test_ready_before_amplitude_is_negative():
+    time, columns = synthetic(ready_at=15e-9, grow_from=30e-9)
+    found = wakeup.figures(time, columns, VDD, kick_s=20e-9)
+    assert found["ready_after_amplitude_ns"] < 0
+    assert found["ready_after_frequency_ns"] < 0
+
+
+def test_ready_that_never_rises_fails():
+    time, columns = synthetic()
+    columns["ready"] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="ready"):
+        wakeup.figures(time, columns, VDD, kick_s=20e-9)
+
+
+def test_dead_tank_fails():
+    time, columns = synthetic()
+    columns["vdiff"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        wakeup.figures(time, columns, VDD, kick_s=20e-9)
+
+
+def test_main_missing_and_garbled(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert wakeup.main([str(tmp_path), "--kick-ns", "20"]) == 1
+    (tmp_path / "wakeup.txt").write_text("time vdiff en ready arm margin tail\n0 0 0 0 0 0 nan-ish\n")
+    assert wakeup.main([str(tmp_path), "--kick-ns", "20"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    time, columns = synthetic()
+    names = ["time"] + list(wakeup.COLUMNS)
+    table = np.column_stack([time] + [columns[name] for name in wakeup.COLUMNS])
+    lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in table]
+    (tmp_path / "wakeup.txt").write_text("\n".join(lines) + "\n")
+    assert wakeup.main([str(tmp_path), "--kick-ns", "20"]) == 0
+    assert "ready_ns = 100" in capsys.readouterr().out
