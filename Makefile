@@ -6,7 +6,7 @@ CELLS = osc_core buffer detector comparator
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists coil sequencer test wakeup clean
+.PHONY: all netlists coil sequencer sequencer-check test wakeup clean
 all: netlists coil sequencer
 
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -29,6 +29,13 @@ build/sequencer/sequencer.json: rtl/sequencer.sv synth/sequencer.tcl
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer.json mentank/netlist.py
 	$(PYTHON) -m mentank.netlist $< $(STDCELL_SPICE) $@
+
+sequencer-check: build/verify/sequencer_tb.vvp
+	vvp -n $<
+
+build/verify/sequencer_tb.vvp: rtl/sequencer.sv verify/sequencer_tb.sv
+	@mkdir -p build/verify
+	iverilog -g2012 -Wall -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,36 @@
+* mentank wake-up bench with a dead tank
+
+* A kit resistor of about 20 ohm across the coil keeps the tank from oscillating, so the
+* detector must hold det, and the sequencer ready, low for the whole run.
+
+.include stimulus.inc
+.include ../spice/mentank.spice
+.include macro.inc
+
+.param en_at=10n kick_at=20n vtune_v=0.6 vref_v=0.6
+.param trim0_v=0 trim1_v=0 trim2_v={vdd}
+
+* load that kills the tank
+XRdead coil_p coil_n 0 rppd w=13e-6 l=1e-6 m=1 b=0
+
+.control
+set num_threads=1
+save v(vdd) v(coil_p) v(coil_n) v(ready) v(xdut.det) v(xdut.det_p) v(xdut.det_n)
+tran 5p 200n 0 5p
+
+* figures
+let vdiff = v(coil_p) - v(coil_n)
+meas tran swing_mv max vdiff from=30n to=200n
+let swing_mv = 1e3 * swing_mv
+let ready_over = v(ready) - 0.5 * v(vdd)
+let det_over = v(xdut.det) - 0.5 * v(vdd)
+meas tran ready_peak max ready_over from=11n to=200n
+meas tran det_peak max det_over from=11n to=200n
+let ready_high = ready_peak gt 0
+let det_high = det_peak gt 0
+let margin = v(xdut.det_p) - v(xdut.det_n)
+meas tran margin_peak max margin from=40n to=200n
+let idle_margin_mv = -1e3 * margin_peak
+print swing_mv ready_high det_high idle_margin_mv
+.endc
+.end
