@@ -4,64 +4,71 @@
 .include ../spice/mentank.spice
 .include macro.inc
 
-* Enable stays low for 100 ns with clk_ref running, then rises.
-.param en_at=100n kick_at=110n vtune_v=0.6 vref_v=0.6
+* Enable stays low for 60 ns with clk_ref running, then rises.
+.param en_at=60n kick_at=70n vtune_v=0.6 vref_v=0.6
 .param trim0_v=0 trim1_v=0 trim2_v={vdd}
 
 .control
 set num_threads=1
 save v(vdd) v(ready) i(vdd) i(vibias_sense) i(v.xkick.vsense)
-tran 5p 300n 0 5p
+tran 10p 240n 0 10p
 
 * power-down, code 4 at 0.6 V
-meas tran idd_off avg i(vdd) from=40n to=95n
-meas tran kick_off avg i(v.xkick.vsense) from=40n to=95n
+meas tran idd_off avg i(vdd) from=25n to=58n
+meas tran kick_off avg i(v.xkick.vsense) from=25n to=58n
 let off_code4_ua = -1e6 * idd_off
 let kick_off_na = 1e9 * abs(kick_off)
 
 * active, once ready
 let ready_over = v(ready) - 0.5 * v(vdd)
 meas tran t_ready when ready_over=0 rise=1
-meas tran idd_on avg i(vdd) from=260n to=300n
-meas tran ibias_on avg i(vibias_sense) from=260n to=300n
-meas tran vdd_on avg v(vdd) from=260n to=300n
+meas tran idd_on avg i(vdd) from=200n to=240n
+meas tran ibias_on avg i(vibias_sense) from=200n to=240n
+meas tran vdd_on avg v(vdd) from=200n to=240n
 let active_mw = 1e3 * vdd_on * (abs(idd_on) + abs(ibias_on))
 let ibias_ua = 1e6 * ibias_on
-let ready_ns = 1e9 * (t_ready - 100n)
+let ready_ns = 1e9 * (t_ready - 60e-9)
 let supply = vdd_on
 
 * power-down at code 0 and 7, tuning voltage 0.2 and 1.0 V
-let off_code0_low = 0
-let off_code0_high = 0
-let off_code7_low = 0
-let off_code7_high = 0
-foreach code 0 7
-  if $code = 0
-    let bit = 0
-  else
-    let bit = supply
-  end
-  alter vtrim0 dc = $&bit
-  alter vtrim1 dc = $&bit
-  alter vtrim2 dc = $&bit
-  foreach tune low high
-    if $tune = low
-      alter vtune dc = 0.2
-    else
-      alter vtune dc = 1.0
-    end
-    tran 20p 60n
-    meas tran idd avg i(vdd) from=30n to=60n
-    let off_code{$code}_{$tune} = -1e6 * idd
-  end
-end
+* Each setting runs as its own short transient, in plots tran2 to tran5.
+set bit = $&supply
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtune dc = 0.2
+tran 20p 60n
+meas tran idd avg i(vdd) from=30n to=60n
+alter vtune dc = 1.0
+tran 20p 60n
+meas tran idd avg i(vdd) from=30n to=60n
+alter vtrim0 dc = $bit
+alter vtrim1 dc = $bit
+alter vtrim2 dc = $bit
+tran 20p 60n
+meas tran idd avg i(vdd) from=30n to=60n
+alter vtune dc = 0.2
+tran 20p 60n
+meas tran idd avg i(vdd) from=30n to=60n
+
+* worst power-down current
+let off_code0_vtune02_ua = -1e6 * tran2.idd
+let off_code0_vtune10_ua = -1e6 * tran3.idd
+let off_code7_vtune10_ua = -1e6 * tran4.idd
+let off_code7_vtune02_ua = -1e6 * tran5.idd
 let settings = vector(5)
+let off_code4_ua = tran1.off_code4_ua
+let kick_off_na = tran1.kick_off_na
+let active_mw = tran1.active_mw
+let ibias_ua = tran1.ibias_ua
+let ready_ns = tran1.ready_ns
 let settings[0] = off_code4_ua
-let settings[1] = off_code0_low
-let settings[2] = off_code0_high
-let settings[3] = off_code7_low
-let settings[4] = off_code7_high
+let settings[1] = off_code0_vtune02_ua
+let settings[2] = off_code0_vtune10_ua
+let settings[3] = off_code7_vtune10_ua
+let settings[4] = off_code7_vtune02_ua
 let off_ua = vecmax(settings)
-print off_ua off_code4_ua off_code0_low off_code0_high off_code7_low off_code7_high kick_off_na active_mw ibias_ua ready_ns
+print off_ua off_code0_vtune02_ua off_code0_vtune10_ua off_code7_vtune10_ua off_code7_vtune02_ua
+print off_code4_ua kick_off_na active_mw ibias_ua ready_ns
 .endc
 .end

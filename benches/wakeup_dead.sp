@@ -16,7 +16,7 @@ XRdead coil_p coil_n 0 rppd w=13e-6 l=1e-6 m=1 b=0
 .control
 set num_threads=1
 save v(vdd) v(coil_p) v(coil_n) v(ready) v(xdut.det) v(xdut.det_p) v(xdut.det_n)
-tran 5p 200n 0 5p
+tran 10p 200n 0 10p
 
 * figures
 let vdiff = v(coil_p) - v(coil_n)
