@@ -35,7 +35,7 @@ Xdut vdd 0 en clk_ref trim0 trim1 trim2 vtune ibias vref clk_out ready coil_p co
 Xcoil coil_p coil_n 0 coil
 
 * start-up kick into coil_p
-Xkick coil_p bench_kick kick_at={kick_at}
+Xkick coil_p coil_n bench_kick kick_at={kick_at}
 
 * loads: clock-tree root buffer and a ready input
 Xclk_load clk_tree clk_out vdd 0 sg13g2_buf_8

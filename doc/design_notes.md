@@ -19,3 +19,21 @@ With a 5 ps maximum step the whole macro cost about 1.6 s of CPU per simulated n
 with stand-in analog cells), so the 300 ns wake-up run alone would take 8 minutes or more. The step
 count, not the tolerance, set the cost: a 10 ps maximum step halved it. The whole-macro benches use
 10 ps, which is 40 points per tank cycle, and the wake-up run stops at 220 ns.
+
+## The tank started before the kick
+With the pairs sized for a loop gain of 2 at ss_cold, the loop gain at tt is about 5 and the tank
+envelope grows by e in 0.3 ns. The bench kick came 10 ns after enable, by which time the tank had
+already grown to full swing from the solver's picovolt residue. A 1 pF kick network on coil_p alone
+made it worse, because it turned the common-mode step at enable into a differential one. Every
+bench now puts an equal network without the pulse on coil_n. The model's start-up transient starts
+with the core biased and kicks it 1 ns in, where the kick's 0.14 mV projection exceeds the residue
+by seven orders of magnitude. In the whole-macro benches the tank still starts from residue, which
+is harmless there because the sequencer, not the growth, sets the time to ready.
+
+## Start-up model against the transistors
+The small-signal growth rate and the kick's projection onto the tank mode agree with the
+transistor transient to about 1% (3.32 per ns against 3.35 per ns). The large-signal approach to
+the final amplitude does not. A van der Pol envelope gave 22% error, a tanh describing function 39%
+and a hard current limit 34% (all on the core schematic at tt, with the coil's own loss as the
+tank loss). The transistor envelope approaches its final value about twice as fast as the coil's
+loss alone predicts, so the large-signal loss of the pairs and varactors is missing from the model.
