@@ -6,8 +6,8 @@ CELLS = osc_core buffer detector comparator
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists coil sequencer sequencer-check test wakeup clean
-all: netlists coil sequencer
+.PHONY: all netlists coil sequencer sequencer-check flow flow-report test wakeup clean
+all: netlists coil sequencer flow
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -36,6 +36,16 @@ sequencer-check: build/verify/sequencer_tb.vvp
 build/verify/sequencer_tb.vvp: rtl/sequencer.sv verify/sequencer_tb.sv
 	@mkdir -p build/verify
 	iverilog -g2012 -Wall -o $@ $^
+
+flow: build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb
+
+build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc
+	@mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_ROOT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/build/flow > build/flow/flow.log 2>&1 || (tail -40 build/flow/flow.log; false)
+
+flow-report: flow
+	$(PYTHON) -m mentank.flow_report
 
 test: all
 	$(PYTHON) -m pytest -q tests
