@@ -60,10 +60,11 @@ C {lab_pin.sym} 1020 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 980 200 0 0 {name=l35 lab=stage2_p}
 C {lab_pin.sym} 1020 200 0 1 {name=l36 lab=vss}
 T {C1 216 fF: the stage-1 gate, with Miller, takes about a third of the swing} 30 -410 0 0 0.2 0.2 {}
-T {R1 about 31 kohm: the bias loop crosses over far below the band and loads the tank lightly} 430 -410 0 0 0.2 0.2 {}
-T {M3 header, off with buf_en low while M4 holds stage 1 and its bias low. 24 um is the least that keeps the ss_cold clock edges within 30 ps, since its leakage counts at ff_hot} 30 -210 0 0 0.2 0.2 {}
+T {R1 about 31 kohm: the bias loop crosses over near 160 MHz, far below the band} 430 -410 0 0 0.2 0.2 {}
+T {M3 header, off with buf_en low while M4 holds stage 1 and its bias low. 24 um keeps its drop small at ss_cold and leaks about 75 nA at ff_hot} 30 -210 0 0 0.2 0.2 {}
 T {M1, M2 at L = 0.25 um: lower threshold and output conductance than at 0.13 um, for gain at ss_cold} 30 -10 0 0 0.2 0.2 {}
-T {M5 to M8 taper to the divider clock pin, the flop clock pin plus its wire} 630 -10 0 0 0.2 0.2 {}
+T {M2 is strong for its ratio, so the bias sits below mid-rail and clk spends about 55% of each period low} 30 190 0 0 0.2 0.2 {}
+T {M5 to M8 taper to the divider clock pin, the flop clock pin plus its wire. M6 is wide for the clk rising edge at ss_cold} 630 -10 0 0 0.2 0.2 {}
 T {tankn dummy: a copy of the tankp path, so both tank nodes see the same load} 1600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -400 0 0 {name=C11 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -430 0 0 {name=l37 lab=tankn}
