@@ -14,12 +14,7 @@ xbias ibias vbench bench_ibias
 xdut vdd 0 coil_p coil_n ibias tail_en trim0 trim1 trim2 vtune osc_core
 xcoil coil_p coil_n 0 coil
 
-* tank loads
-* Stand-ins for the buffer input (30 fF a side) and the detector input (10 fF a side).
-XCbuf_p coil_p 0 cap_cmim w=4.47u l=4.47u m=1
-XCbuf_n coil_n 0 cap_cmim w=4.47u l=4.47u m=1
-XCdet_p coil_p 0 cap_cmim w=2.58u l=2.58u m=1
-XCdet_n coil_n 0 cap_cmim w=2.58u l=2.58u m=1
+.include tank_loads.inc
 
 * enable, trim and tuning voltage
 Ven en_src 0 {vdd}
