@@ -18,8 +18,9 @@ KICK_CHARGE_S = 1e-9
 KICK_AMPS = 10e-6
 KICK_EDGE_S = 50e-12
 KICK_S = 1e-9
-RUN_S = 25e-9
-FINAL_WINDOW_S = 8e-9
+RUN_S = 80e-9
+FINAL_WINDOW_S = 10e-9
+SETTLED_SHARE = 0.02
 SENSE_OHM = 1.0
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -214,6 +215,10 @@ def transistor_startup(time, vdiff):
     if len(peaks) < 8:
         raise ModelError("the core does not oscillate in the transient")
     final = final_value(peak_times, peaks, FINAL_WINDOW_S)
+    earlier = final_value(peak_times[peak_times < time[-1] - FINAL_WINDOW_S],
+                          peaks[peak_times < time[-1] - FINAL_WINDOW_S], FINAL_WINDOW_S)
+    if abs(final / earlier - 1) > SETTLED_SHARE:
+        raise ModelError(f"the swing has not settled by the end of the transient ({earlier:.3g} V, then {final:.3g} V)")
     reached = peak_times[(peaks >= SWING_SHARE * final) & (peak_times > KICK_S)]
     if not len(reached):
         raise ModelError("the swing never reaches 90% of its final value")
