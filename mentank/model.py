@@ -22,6 +22,7 @@ RUN_S = 80e-9
 FINAL_WINDOW_S = 10e-9
 SETTLED_SHARE = 0.02
 SENSE_OHM = 1.0
+MAX_STEP_S = 10e-12
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -161,7 +162,7 @@ def noise_deck(header, netlist, vdd):
     ]
 
 
-def tran_deck(header, netlist, vdd):
+def tran_deck(header, netlist, vdd, max_step=MAX_STEP_S):
     # The core starts biased and the kick comes 1 ns in. With a growth time constant well
     # under a nanosecond, a kick after enable would find the tank already grown from the
     # solver's picovolt residue.
@@ -174,7 +175,7 @@ def tran_deck(header, netlist, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(tankp) v(tankn)",
-        f"tran 10p {RUN_S} 0 10p",
+        f"tran {max_step} {RUN_S} 0 {max_step}",
         "let vdiff = v(tankp) - v(tankn)",
         "wrdata model_tran.txt vdiff",
         ".endc",
@@ -225,12 +226,12 @@ def transistor_startup(time, vdiff):
     return reached[0] - KICK_S, final
 
 
-def run(folder, header, netlist, vdd, temp_c):
+def run(folder, header, netlist, vdd, temp_c, max_step=MAX_STEP_S):
     folder = Path(folder)
     write_spiceinit(folder)
     simulate(folder, "model_ac", ac_deck(header, netlist, vdd))
     simulate(folder, "model_noise", noise_deck(header, netlist, vdd))
-    simulate(folder, "model_tran", tran_deck(header, netlist, vdd))
+    simulate(folder, "model_tran", tran_deck(header, netlist, vdd, max_step))
 
     # Tank mode from the small-signal admittance
     freq, (z_total, z_coil) = read_complex(folder / "model_ac.txt", 2)
@@ -278,12 +279,15 @@ def run(folder, header, netlist, vdd, temp_c):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start-up and phase-noise model of the core")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_S * 1e12,
+                        help="maximum step of the start-up transient")
     args = parser.parse_args(argv)
     try:
         if not args.folder:
             raise ModelError("no run folder")
         found = run(args.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+                    float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                    args.max_step_ps * 1e-12)
     except (ModelError, KeyError, ValueError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

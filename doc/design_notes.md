@@ -37,3 +37,11 @@ the final amplitude does not. A van der Pol envelope gave 22% error, a tanh desc
 and a hard current limit 34% (all on the core schematic at tt, with the coil's own loss as the
 tank loss). The transistor envelope approaches its final value about twice as fast as the coil's
 loss alone predicts, so the large-signal loss of the pairs and varactors is missing from the model.
+
+## Start-up against the time step
+The kicked start-up of the core on the coil (model bench transient, tt, core schematic) took
+3.686 ns from the kick to 90% of the final swing with a 10 ps maximum step and 3.673 ns with 5 ps,
+a change of 0.35%. It was run outside CI with `python3 -m mentank.model FOLDER --max-step-ps 5`
+on the header and netlist of a `signoff sim ... model --corner tt` run folder. The whole-macro
+benches start from solver residue before the kick (see above), so their growth phase is not
+step-independent; their ready time is set by the sequencer.
