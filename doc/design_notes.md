@@ -45,3 +45,66 @@ a change of 0.35%. It was run outside CI with `python3 -m mentank.model FOLDER -
 on the header and netlist of a `signoff sim ... model --corner tt` run folder. The whole-macro
 benches start from solver residue before the kick (see above), so their growth phase is not
 step-independent; their ready time is set by the sequencer.
+
+## ibias switch starved the mirror at ss_cold
+An nMOS pass switch on ibias, with its gate at vdd, had no overdrive above the mirror gate at about
+0.75 V, and the tail carried only 0.7 mA at ss_cold. The switch is now a pMOS driven by the inverted
+enable.
+
+## Too little varactor span
+An 80 um varactor gave 19 MHz of span at tt against a 43 MHz bank step, so adjacent codes could
+not overlap. The varactors are now 320 um at L = 0.5 um, which gives 55 to 120 MHz of span.
+
+## Tuning curve is not monotonic
+With drain, source and bulk on vtune, the tank common mode (0.61 V at ss_cold, 0.77 V at tt, 0.94 V
+at ff_hot) puts the varactor into accumulation at vtune = 0.2 V. The frequency therefore peaks
+near vtune = 0.6 V at tt and ss_cold. Every code still covers a continuous range, and the tuning
+rows judge that range, but the slope of frequency against vtune changes sign inside the range. A
+fix needs the varactor's bulk off the tuning pin or a lower tank common mode, which changes the
+plan. It stays open.
+
+## Mirror gate dropped when the boost ended
+The boost source turned off one gate delay before its sink, and the 10-to-1 diode then pulled the
+mirror gate down, so the tail fell to 1.25 mA. The sink switch now sits on the diode's drain side,
+the source turns off one inverter later, and the switch is 4 um wide to cut gate coupling.
+
+## Boost level moved with the corner
+The pMOS boost current was about 340 uA at tt and 570 uA at ff_hot, which overshot a 0.75 pF
+L = 0.5 um mirror gate by 17% at ff_hot. The mirror is now L = 0.25 um (50 um tail, 1 um
+reference, about 0.2 pF of gate), so the reference absorbs the error in about 1 ns.
+
+## Tail current depends on the oscillation
+Before the tank oscillates, the tail drain sits at 0.20 V; with full swing it sits at 0.35 V. At
+tt the tail current rises by about 10% as the swing builds. At ss_cold the tail is in triode at
+the DC point (about 0.7 mA against 2.2 mA oscillating), so the tail current at the kick is only
+36% of its final value there, although the mirror gate settles in 2.75 ns. It stays open.
+
+## Loop gain at ss_cold
+With 150 um nMOS the loop gain at the ss_cold DC point was about 1.7 by hand estimate. The nMOS
+are now 250 um, and the centring MIM went from 1.6 to 1.3 pF a side to hold code 4 near 2.4 GHz.
+The model bench prints the loop gain from the small-signal admittance of the core on the coil:
+3.25 at ss_cold and 5.3 at tt.
+
+## Buffer edges at the slow corners
+The two-stage buffer of the plan gave edges of 55 ps or worse, and at ss_cold it did not toggle: at
+1.08 V and -40 C an L = 0.13 um self-biased inverter sits in weak inversion with a gain of about 1.2
+at 2.5 GHz. The first stage is now L = 0.25 um (lower threshold and output conductance, a gain of
+about 4 at ss_cold), followed by a two-inverter taper.
+
+## Buffer low phase
+When the first stage clips, its output average equals its bias, so the duty cycle tracks the bias.
+The first cut gave a low phase of 0.188 ns against the flop's 0.214 ns minimum low pulse. A
+stronger first-stage nMOS puts the bias at about 0.42 vdd and the low phase at 0.221 ns (tt).
+
+## Buffer off current
+The 32 um header and the dummy's last stage drew 0.55 uA at ff_hot with the buffer off. A 24 um
+header and a dummy last stage of gate-only loads bring it to 0.24 uA.
+
+## The kit flop cannot divide the band top at the slow corners
+Driven by an ideal clock with 8 ps edges, sg13g2_dfrbp_1 with Q_N to D toggles only up to about
+2.2 GHz at ss, 1.08 V, 85 C, and fails from 2.2 GHz at ss_cold, for low phases of 40 to 60% and with
+no load on Q. sg13g2_dfrbp_2 and a pair of sg13g2_dllr_1 and sg13g2_dlhr_1 latches did no better.
+The limit is the flop's own clock-to-Q_N plus setup. A nine-transistor true single-phase-clock
+divide-by-2 driven by this buffer divided correctly at ss 85 C and at ss_cold in a run on copies
+of the divider deck, but the specification names a standard-cell flop, so the divider stays a kit
+cell and the divide rows stay open at the slow corners.
