@@ -1,0 +1,149 @@
+# Detector and comparator figures
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import MeasureError, crossings, read_table
+
+COLUMNS = ("v(clk)", "v(arm)", "v(det)", "margin", "supply", "supply_cmp", "v(swing)", "v(cm)")
+LATCH_NODES = ("v(xcmp.set_b)", "v(xcmp.reset_b)", "v(xcmp.mid_p)", "v(xcmp.mid_n)", "v(xcmp.set_b_out)",
+               "v(xcmp.reset_b_out)", "v(det)", "v(xcmp.det_b)", "v(xcmp.clk_latch)",
+               "v(xcmp.clk_first)", "v(xcmp.clk_enable)")
+IDLE_SWING_V = 0.0
+MARGIN_SWING_V = 0.36
+FIRE_SWING_V = 0.40
+SWING_TOLERANCE_V = 0.005
+SETTLE_S = 30e-9
+OFF_SETTLE_S = 30e-9
+
+
+def windows(time, level):
+    """(start, stop) of every stretch where level is high, cut at the ends of the run."""
+    high = level > 0.5
+    edges = np.flatnonzero(np.diff(high.astype(int))) + 1
+    bounds = np.concatenate(([0], edges, [len(level)]))
+    found = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        if high[start]:
+            found.append((time[start], time[stop - 1]))
+    return found
+
+
+def part(time, value, start, stop):
+    chosen = value[(time >= start) & (time <= stop)]
+    if len(chosen) < 4:
+        raise MeasureError(f"fewer than four points between {start:g} and {stop:g} s")
+    return chosen
+
+
+def armed_windows(time, columns, vdd, swing):
+    """Armed stretches whose tank swing is the one asked for, with the time arm rose."""
+    armed = windows(time, columns["v(arm)"] / vdd)
+    chosen = []
+    for start, stop in armed:
+        level = part(time, columns["v(swing)"], start, stop)
+        if np.all(np.abs(level - swing) <= SWING_TOLERANCE_V):
+            rise = crossings(time, columns["v(arm)"], vdd / 2, rising=True)
+            near = rise[(rise >= start - 1e-9) & (rise <= stop)]
+            chosen.append((near[0] if len(near) else start, stop))
+    if not chosen:
+        raise MeasureError(f"no armed window with {swing:g} V of swing")
+    return chosen
+
+
+def off_windows(time, columns, vdd):
+    """Disarmed stretches with the tank at vdd, from the first clock edge after settling to the
+    last one, so that each holds whole clock periods."""
+    off = (columns["v(arm)"] < vdd / 2) & (np.abs(columns["v(cm)"] - vdd) < 0.01 * vdd)
+    edges = crossings(time, columns["v(clk)"], vdd / 2, rising=True)
+    found = []
+    for start, stop in windows(time, off.astype(float)):
+        inside = edges[(edges >= start + OFF_SETTLE_S) & (edges <= stop)]
+        if len(inside) >= 2:
+            found.append((inside[0], inside[-1]))
+    if not found:
+        raise MeasureError("no disarmed window with the tank at vdd and two clock edges")
+    return found
+
+
+def mean_over(time, value, start, stop):
+    """Time average between start and stop, by the trapezoid rule on the simulator's own points."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def figures(time, columns, vdd):
+    det = columns["v(det)"]
+
+    # Worst margins once the filter has settled
+    # Every point counts, including the latch's kickback after each decision, because a kick
+    # toward the threshold is what the next decision may see when the swing is changing.
+    margin = columns["margin"]
+    idle = armed_windows(time, columns, vdd, IDLE_SWING_V)
+    idle_margin = min(-part(time, margin, start + SETTLE_S, stop).max() for start, stop in idle)
+    small = armed_windows(time, columns, vdd, MARGIN_SWING_V)
+    swing_margin = min(part(time, margin, start + SETTLE_S, stop).min() for start, stop in small)
+
+    # Decision time at the swing floor
+    delays = []
+    for start, stop in armed_windows(time, columns, vdd, FIRE_SWING_V):
+        rise = crossings(time, det, vdd / 2, rising=True)
+        rise = rise[(rise > start) & (rise <= stop)]
+        if not len(rise):
+            raise MeasureError("det never rises with the swing at the floor")
+        delays.append(rise[0] - start)
+
+    # False alarms with no swing, armed or not
+    quiet = np.abs(columns["v(swing)"] - IDLE_SWING_V) <= SWING_TOLERANCE_V
+    idle_high = int(bool(np.any(det[quiet] > vdd / 2)))
+
+    # Off current and latch nodes
+    off = off_windows(time, columns, vdd)
+    off_current = max(mean_over(time, columns["supply"], start, stop) for start, stop in off)
+    off_comparator = max(mean_over(time, columns["supply_cmp"], start, stop) for start, stop in off)
+    worst_node = 0.0
+    for name in LATCH_NODES:
+        for start, stop in off:
+            node = part(time, columns[name], start, stop)
+            worst_node = max(worst_node, float(np.max(np.minimum(np.abs(node), np.abs(vdd - node)))))
+
+    return {
+        "detector": {
+            "idle_margin_mv": 1e3 * idle_margin,
+            "swing_margin_mv": 1e3 * swing_margin,
+            "det_high_ns": 1e9 * max(delays),
+            "det_idle_high": idle_high,
+            "off_ua": 1e6 * off_current,
+        },
+        "comparator": {
+            "latch_mid_pct": 100 * worst_node / vdd,
+            "off_ua": 1e6 * off_comparator,
+        },
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="detector and comparator figures from the detector bench")
+    parser.add_argument("folder")
+    parser.add_argument("--part", choices=("detector", "comparator"), default="detector")
+    parser.add_argument("--file", default="detector.txt")
+    args = parser.parse_args(argv)
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        print(f"detector: reading {args.file} at vdd = {vdd:g} V", file=sys.stderr)
+        time, columns = read_table(Path(args.folder) / args.file, COLUMNS + LATCH_NODES)
+        found = figures(time, columns, vdd)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"detector: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found[args.part].items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

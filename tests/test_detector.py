@@ -1,0 +1,152 @@
+# Detector and comparator measurement
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mentank.measure import detector
+from mentank.measure.waveform import MeasureError
+
+VDD = 1.2
+STEP = 0.1e-9
+END = 560e-9
+CASES = Path(__file__).parent / "cases"
+
+# arm windows of the bench: (rise, fall, swing, tank common mode)
+SCHEDULE = [(95.5e-9, 175.5e-9, 0.0), (195.5e-9, 275.5e-9, 0.36), (295.5e-9, 375.5e-9, 0.40), (475.5e-9, END, 0.0)]
+OFF = [(0.0, 82e-9), (387e-9, 475.5e-9)]
+
+
+def bench(idle=(-0.040, -0.040), swing=0.030, delay=12e-9, off=(0.05e-6, 0.05e-6), off_cmp=(0.03e-6, 0.03e-6),
+          node=0.06, idle_pulse=False):
+    """Waveforms shaped like the detector bench's, with known figures."""
+    time = np.arange(0, END + STEP / 2, STEP)
+    columns = {name: np.zeros_like(time) for name in detector.COLUMNS + detector.LATCH_NODES}
+
+    # Clock with rising edges at 5 ns plus whole periods
+    phase = np.mod(time - 5e-9, 10e-9)
+    columns["v(clk)"] = np.where(phase < 5e-9, VDD, 0.0)
+    columns["v(clk)"][time < 5e-9] = 0.0
+
+    # Tank at vdd while disarmed at the ends, at 0.6 V between
+    columns["v(cm)"] = np.where((time > 82e-9) & (time < 387e-9), 0.6, VDD)
+    margins = {0: idle[0], 1: swing, 2: 0.05, 3: idle[1]}
+    for index, (rise, fall, level) in enumerate(SCHEDULE):
+        inside = (time >= rise) & (time < fall)
+        columns["v(arm)"][inside] = VDD
+        columns["v(swing)"][inside] = level
+        columns["margin"][inside] = margins[index]
+
+    # Swing steps while disarmed, ahead of its window
+    for rise, fall, level in SCHEDULE[1:3]:
+        columns["v(swing)"][(time >= rise - 10e-9) & (time < fall + 5e-9)] = level
+    rise, fall = SCHEDULE[2][:2]
+    columns["v(det)"][(time >= rise + delay) & (time < fall)] = VDD
+    if idle_pulse:
+        columns["v(det)"][(time >= 140e-9) & (time < 141e-9)] = VDD
+
+    # Off current, one value for each disarmed stretch at vdd, and one latch node away from its rail
+    for (start, stop), current, comparator in zip(OFF, off, off_cmp):
+        columns["supply"][(time >= start) & (time < stop)] = current
+        columns["supply_cmp"][(time >= start) & (time < stop)] = comparator
+    for name in detector.LATCH_NODES:
+        if name != "v(det)":
+            columns[name][:] = VDD
+    columns["v(xcmp.mid_n)"][(time > 430e-9) & (time < 440e-9)] = VDD - node
+    return time, columns
+
+
+def write(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+
+
+def test_known_answers():
+    print("detector: known waveforms")
+    found = detector.figures(*bench(), VDD)
+    assert found["detector"]["idle_margin_mv"] == pytest.approx(40, abs=0.01)
+    assert found["detector"]["swing_margin_mv"] == pytest.approx(30, abs=0.01)
+    assert found["detector"]["det_high_ns"] == pytest.approx(12, abs=0.15)
+    assert found["detector"]["det_idle_high"] == 0
+    assert found["detector"]["off_ua"] == pytest.approx(0.05, rel=0.01)
+    assert found["comparator"]["latch_mid_pct"] == pytest.approx(5, abs=0.01)
+    assert found["comparator"]["off_ua"] == pytest.approx(0.03, rel=0.01)
+
+
+def test_signs():
+    print("detector: a positive margin with no swing is a negative idle margin")
+    found = detector.figures(*bench(idle=(0.010, -0.040), swing=-0.015), VDD)
+    assert found["detector"]["idle_margin_mv"] == pytest.approx(-10, abs=0.01)
+    assert found["detector"]["swing_margin_mv"] == pytest.approx(-15, abs=0.01)
+
+
+@pytest.mark.parametrize("idle, off", [((-0.040, -0.025), (0.05e-6, 0.08e-6)), ((-0.025, -0.040), (0.08e-6, 0.05e-6))])
+def test_worst_in_either_order(idle, off):
+    print(f"detector: worst of idle margins {idle} and off currents {off}")
+    found = detector.figures(*bench(idle=idle, off=off, off_cmp=off[::-1]), VDD)
+    assert found["detector"]["idle_margin_mv"] == pytest.approx(25, abs=0.01)
+    assert found["detector"]["off_ua"] == pytest.approx(0.08, rel=0.01)
+    assert found["comparator"]["off_ua"] == pytest.approx(0.08, rel=0.01)
+
+
+def test_brief_excursion_counts():
+    print("detector: a short kick toward the threshold sets the idle margin")
+    time, columns = bench()
+    columns["margin"][(time > 160e-9) & (time < 160.5e-9)] = -0.015
+    assert detector.figures(time, columns, VDD)["detector"]["idle_margin_mv"] == pytest.approx(15, abs=0.01)
+    columns["margin"][(time > 100e-9) & (time < 110e-9)] = 0.020
+    assert detector.figures(time, columns, VDD)["detector"]["idle_margin_mv"] == pytest.approx(15, abs=0.01)
+
+
+def test_false_alarm():
+    print("detector: det pulse with no swing")
+    assert detector.figures(*bench(idle_pulse=True), VDD)["detector"]["det_idle_high"] == 1
+
+
+def test_det_never_rises():
+    print("detector: det stays low at the swing floor")
+    time, columns = bench()
+    columns["v(det)"][:] = 0.0
+    with pytest.raises(MeasureError):
+        detector.figures(time, columns, VDD)
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    print("detector: command line on a written table")
+    write(tmp_path / "detector.txt", *bench())
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert detector.main([str(tmp_path)]) == 0
+    assert "swing_margin_mv = 30" in capsys.readouterr().out
+    assert detector.main([str(tmp_path), "--part", "comparator"]) == 0
+    assert "latch_mid_pct = 5" in capsys.readouterr().out
+
+
+def test_missing_column(tmp_path, monkeypatch):
+    print("detector: table without the margin column")
+    time, columns = bench()
+    del columns["margin"]
+    write(tmp_path / "detector.txt", time, columns)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert detector.main([str(tmp_path)]) == 1
+
+
+def test_missing_file(tmp_path, monkeypatch):
+    print("detector: no table")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert detector.main([str(tmp_path)]) == 1
+
+
+def test_garbled_file(monkeypatch):
+    print("detector: unreadable number")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert detector.main([str(CASES), "--file", "detector_garbled.txt"]) == 1
+
+
+@pytest.mark.parametrize("first, second", [(0.06, 0.03), (0.03, 0.06)])
+def test_worst_latch_node_in_either_order(first, second):
+    print(f"detector: latch nodes {first} V and {second} V away from their rails")
+    time, columns = bench(node=first)
+    columns["v(xcmp.set_b)"][(time > 20e-9) & (time < 80e-9)] = second
+    assert detector.figures(time, columns, VDD)["comparator"]["latch_mid_pct"] == pytest.approx(5, abs=0.01)
