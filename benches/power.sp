@@ -5,7 +5,7 @@
 .include macro.inc
 
 * Enable stays low for 60 ns with clk_ref running, then rises.
-.param en_at=60n kick_at=70n vtune_v=0.6 vref_v=0.6
+.param en_at=60n kick_at=70n vtune_v=0.6 vref_v=0.1
 .param trim0_v=0 trim1_v=0 trim2_v={vdd}
 
 .control

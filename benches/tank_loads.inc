@@ -2,7 +2,7 @@
 
 * The output buffer with its divider flop, and the detector disarmed as it is once ready is
 * high. Both follow the bench's enable node, tail_en.
-Vload_ref load_ref_src 0 0.6
+Vload_ref load_ref_src 0 0.1
 Rload_ref load_ref_src load_ref 1k
 Xload_buf vdd 0 coil_p coil_n tail_en load_clk buffer
 Xload_div load_q load_qn load_clk load_qn tail_en vdd 0 sg13g2_dfrbp_1
