@@ -40,7 +40,9 @@ def test_known_wakeup():
     assert found["final_mhz"] == pytest.approx(2400, rel=1e-3)
     assert found["tail_ma"] == pytest.approx(2.5, rel=1e-3)
     assert found["tail_at_kick_pct"] == pytest.approx(100, abs=0.1)
-    assert found["margin_arm_mv"] == pytest.approx(1e3 * (0.2 * (1 - np.exp(-20 / 3)) - 0.05), abs=1)
+    # first comparator decision 20 ns after det_arm, at 60 ns, 40 ns into the growth
+    assert found["margin_first_sample_mv"] == pytest.approx(1e3 * (0.2 * (1 - np.exp(-40 / 3)) - 0.05), abs=1)
+    assert found["margin_swing_mv"] == pytest.approx(found["margin_first_sample_mv"], abs=1)
 
 
 def test_late_ready_reads_late():

@@ -13,6 +13,9 @@ FINAL_WINDOW_S = 30e-9
 AMPLITUDE_BAND = 0.10
 FREQUENCY_BAND = 0.01
 SWING_SHARE = 0.90
+# The comparator decides first about 20 ns after det_arm rises; until then both detector
+# outputs leave their reset together and the margin reads about zero.
+FIRST_SAMPLE_S = 20e-9
 
 
 def figures(time, columns, vdd, kick_s):
@@ -30,10 +33,11 @@ def figures(time, columns, vdd, kick_s):
     final_frequency = final_value(cycle_times, frequency, FINAL_WINDOW_S)
     t_frequency = settle_time(cycle_times, frequency, final_frequency, FREQUENCY_BAND)
 
-    # Detector margins, at arming and once the swing is at 90% with the detector armed
+    # Detector margins, at the first comparator decision and once the swing is at 90%
     t_arm = first_crossing(time, columns["arm"], half, after=t_en, what="det_arm")
+    t_sample = t_arm + FIRST_SAMPLE_S
     reached = peak_times[peaks >= SWING_SHARE * final_swing]
-    t_swing = max(reached[0], t_arm) if len(reached) else None
+    t_swing = max(reached[0], t_sample) if len(reached) else None
     if t_swing is None:
         raise MeasureError("the swing never reaches 90% of its final value")
 
@@ -50,7 +54,7 @@ def figures(time, columns, vdd, kick_s):
         "final_mhz": final_frequency / 1e6,
         "tail_ma": final_tail * 1e3,
         "tail_at_kick_pct": 100 * value_at(time, columns["tail"], kick_s) / final_tail,
-        "margin_arm_mv": 1e3 * value_at(time, columns["margin"], t_arm),
+        "margin_first_sample_mv": 1e3 * value_at(time, columns["margin"], t_sample),
         "margin_swing_mv": 1e3 * value_at(time, columns["margin"], t_swing),
     }
 

@@ -108,3 +108,36 @@ The limit is the flop's own clock-to-Q_N plus setup. A nine-transistor true sing
 divide-by-2 driven by this buffer divided correctly at ss 85 C and at ss_cold in a run on copies
 of the divider deck, but the specification names a standard-cell flop, so the divider stays a kit
 cell and the divide rows stay open at the slow corners.
+
+## Detector threshold too high
+The first detector had an offset of about 93 mV between its branches, so the margin at 0.36 V of
+differential swing was 0 mV at tt and -27 mV at ff_hot. The valley follower's gain is only about
+0.5, because of its exponential conduction and droop between peaks. A 600 kohm path from outp to
+vref (0.1 V at every corner), 150 fF hold capacitors and 8 um followers fixed it.
+
+## Comparator hysteresis
+The NAND output latch loaded the StrongARM differently after each decision, which gave 21 mV of
+hysteresis. Buffers between the StrongARM and the latch removed it.
+
+## False det at arming
+With plain AND gating of the clock, det_arm rising while clk was high made the latch decide at once
+on a detector still leaving reset, with a margin of about zero, and det went high at ss_cold. Two
+clock-enable flops now pass the clock from the second falling edge after arming, so the first
+decision comes about 19.5 ns after det_arm rises.
+
+## Comparator offset and kickback
+Small input and latch devices gave an input offset of 18 mV (one sigma). Inputs of 16/0.5 um and
+latch devices of 4/0.26 um (nMOS) and 2/0.26 um (pMOS) bring it to 6.5 mV (eight samples at tt,
+on a deck that is not in the project). The larger input pair kicked the filter outputs by 10 to
+20 mV after each decision, so the filter capacitors went to 400 fF.
+
+## Off-current readings on the detector bench
+Each clock edge puts a spike of about 20 uA on the supply, so averages over part of a clock period
+misread the off current. The bench now integrates over whole periods. The 400 fF filter
+capacitors recharging after disarm read as 0.4 uA at ss_cold, so reset pMOS devices now hold the
+filter outputs at vdd while disarmed.
+
+## Comparator leakage
+The comparator drew 0.093 uA at ff_hot with the clock gated, almost all of it standard-cell
+leakage. Its tail is stacked and its output buffer was dropped. It has its own supply in the
+detector bench, so the detector's 0.1 uA row stands alone.
