@@ -109,8 +109,9 @@ def test_det_never_rises():
     print("detector: det stays low at the swing floor")
     time, columns = bench()
     columns["v(det)"][:] = 0.0
-    with pytest.raises(MeasureError):
-        detector.figures(time, columns, VDD)
+    found = detector.figures(time, columns, VDD)["detector"]
+    assert found["det_high_ns"] is None
+    assert found["swing_margin_mv"] == pytest.approx(30, abs=0.01)
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):

@@ -89,13 +89,15 @@ def figures(time, columns, vdd):
     swing_margin = min(part(time, margin, start + SETTLE_S, stop).min() for start, stop in small)
 
     # Decision time at the swing floor
+    # A window in which det never rises leaves det_high_ns out, so that its row reads as not
+    # measured while the margins are still judged.
     delays = []
     for start, stop in armed_windows(time, columns, vdd, FIRE_SWING_V):
         rise = crossings(time, det, vdd / 2, rising=True)
         rise = rise[(rise > start) & (rise <= stop)]
-        if not len(rise):
-            raise MeasureError("det never rises with the swing at the floor")
-        delays.append(rise[0] - start)
+        delays.append(rise[0] - start if len(rise) else None)
+    if None in delays:
+        print("detector: det never rises with the swing at the floor", file=sys.stderr)
 
     # False alarms with no swing, armed or not
     quiet = np.abs(columns["v(swing)"] - IDLE_SWING_V) <= SWING_TOLERANCE_V
@@ -115,7 +117,7 @@ def figures(time, columns, vdd):
         "detector": {
             "idle_margin_mv": 1e3 * idle_margin,
             "swing_margin_mv": 1e3 * swing_margin,
-            "det_high_ns": 1e9 * max(delays),
+            "det_high_ns": None if None in delays else 1e9 * max(delays),
             "det_idle_high": idle_high,
             "off_ua": 1e6 * off_current,
         },
@@ -141,7 +143,8 @@ def main(argv=None):
         print(f"detector: error: {error}", file=sys.stderr)
         return 1
     for name, value in found[args.part].items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
     return 0
 
 
