@@ -13,13 +13,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(coil_p) v(coil_n) v(clk_out) v(ready)
-tran 10p 180n 0 10p
+tran 10p 160n 0 10p
 let vdiff = v(coil_p) - v(coil_n)
 wrdata clock_centre.txt vdiff clk_out ready
 
 alter vtrim2 dc = 0
 alter vtune dc = 0.2
-tran 10p 180n 0 10p
+tran 10p 160n 0 10p
 let vdiff = v(coil_p) - v(coil_n)
 wrdata clock_top.txt vdiff clk_out ready
 .endc

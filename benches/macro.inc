@@ -2,6 +2,9 @@
 
 * Parameters set by each bench: en_at, kick_at, trim0_v, trim1_v, trim2_v, vtune_v, vref_v
 
+* Run the whole macro at a relative tolerance of 1e-3, which halves its cost against 1e-4.
+.option reltol=1e-3
+
 * supplies
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}

@@ -10,7 +10,7 @@
 .control
 set num_threads=1
 save v(coil_p) v(coil_n) v(en) v(ready) v(xdut.det_arm) v(xdut.det_p) v(xdut.det_n) @n.xdut.xcore.xmt.nsg13_lv_nmos[ids]
-tran 10p 220n 0 10p
+tran 10p 170n 0 10p
 
 * waveforms for the post script
 let vdiff = v(coil_p) - v(coil_n)

@@ -9,7 +9,7 @@ from .waveform import (MeasureError, cycle_frequency, envelope, final_value, fir
                        settle_time, value_at)
 
 COLUMNS = ("vdiff", "en", "ready", "arm", "margin", "tail")
-FINAL_WINDOW_S = 30e-9
+FINAL_WINDOW_S = 20e-9
 AMPLITUDE_BAND = 0.10
 FREQUENCY_BAND = 0.01
 SWING_SHARE = 0.90
