@@ -20,8 +20,8 @@ tran 10p 200n 0 10p
 
 * figures
 let vdiff = v(coil_p) - v(coil_n)
-meas tran swing_mv max vdiff from=30n to=200n
-let swing_mv = 1e3 * swing_mv
+meas tran swing_peak max vdiff from=30n to=200n
+let swing_mv = 1e3 * swing_peak
 let ready_over = v(ready) - 0.5 * v(vdd)
 let det_over = v(xdut.det) - 0.5 * v(vdd)
 meas tran ready_peak max ready_over from=11n to=200n

@@ -45,6 +45,19 @@ def test_known_wakeup():
     assert found["margin_swing_mv"] == pytest.approx(found["margin_first_sample_mv"], abs=1)
 
 
+def test_tail_ripple_is_averaged():
+    time, columns = synthetic()
+    columns["tail"] = columns["tail"] * (1 + 0.2 * np.sin(2 * np.pi * 4.8e9 * time))
+    found = wakeup.figures(time, columns, VDD, kick_s=20.1e-9)
+    assert found["tail_at_kick_pct"] == pytest.approx(100, abs=1)
+
+
+def test_tail_still_rising_at_the_kick():
+    time, columns = synthetic()
+    columns["tail"] = 2.5e-3 * np.clip((time - 10e-9) / 20e-9, 0, 1)
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["tail_at_kick_pct"] == pytest.approx(50, abs=0.5)
+
+
 def test_late_ready_reads_late():
     time, columns = synthetic(ready_at=210e-9)
     assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["ready_ns"] == pytest.approx(200, abs=0.1)

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .waveform import (MeasureError, cycle_frequency, envelope, final_value, first_crossing, read_table,
                        settle_time, value_at)
 
@@ -13,9 +15,20 @@ FINAL_WINDOW_S = 20e-9
 AMPLITUDE_BAND = 0.10
 FREQUENCY_BAND = 0.01
 SWING_SHARE = 0.90
+# The tail current carries a ripple at twice the tank frequency, so it is averaged over 1 ns.
+TAIL_WINDOW_S = 1e-9
 # The comparator decides first about 20 ns after det_arm rises; until then both detector
 # outputs leave their reset together and the margin reads about zero.
 FIRST_SAMPLE_S = 20e-9
+
+
+def window_mean(time, value, centre, width):
+    """Time average of value over a window of the given width centred on centre."""
+    start, stop = centre - width / 2, centre + width / 2
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window around {centre:g} s lies outside the run")
+    grid = np.linspace(start, stop, 201)
+    return float(np.mean(np.interp(grid, time, value)))
 
 
 def figures(time, columns, vdd, kick_s):
@@ -53,7 +66,7 @@ def figures(time, columns, vdd, kick_s):
         "final_swing_v": final_swing,
         "final_mhz": final_frequency / 1e6,
         "tail_ma": final_tail * 1e3,
-        "tail_at_kick_pct": 100 * value_at(time, columns["tail"], kick_s) / final_tail,
+        "tail_at_kick_pct": 100 * window_mean(time, columns["tail"], kick_s, TAIL_WINDOW_S) / final_tail,
         "margin_first_sample_mv": 1e3 * value_at(time, columns["margin"], t_sample),
         "margin_swing_mv": 1e3 * value_at(time, columns["margin"], t_swing),
     }
