@@ -5,8 +5,9 @@
 .include macro.inc
 
 * Enable stays low for 60 ns with clk_ref running, then rises.
-.param en_at=60n kick_at=70n vtune_v=0.6 vref_v=0.1
-.param trim0_v=0 trim1_v=0 trim2_v={vdd}
+.param en_at=60n kick_at=70n vref_v=0.1
+.param bit0=0 bit1=0 bit2=1 tune=0.6
+.param trim0_v={vdd*bit0} trim1_v={vdd*bit1} trim2_v={vdd*bit2} vtune_v={tune}
 
 .control
 set num_threads=1
@@ -28,26 +29,30 @@ meas tran vdd_on avg v(vdd) from=200n to=240n
 let active_mw = 1e3 * vdd_on * (abs(idd_on) + abs(ibias_on))
 let ibias_ua = 1e6 * ibias_on
 let ready_ns = 1e9 * (t_ready - 60e-9)
-let supply = vdd_on
 
 * power-down at code 0 and 7, tuning voltage 0.2 and 1.0 V
-* Each setting runs as its own short transient, in plots tran2 to tran5.
-set bit = $&supply
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtune dc = 0.2
+* Each setting runs as its own short transient from a fresh operating point, in plots tran2 to
+* tran5. Started from the previous solution, the operating point can settle on a latch state
+* that only a noiseless simulator keeps.
+alterparam bit0 = 0
+alterparam bit1 = 0
+alterparam bit2 = 0
+alterparam tune = 0.2
+reset
 tran 20p 60n
 meas tran idd avg i(vdd) from=30n to=60n
-alter vtune dc = 1.0
+alterparam tune = 1.0
+reset
 tran 20p 60n
 meas tran idd avg i(vdd) from=30n to=60n
-alter vtrim0 dc = $bit
-alter vtrim1 dc = $bit
-alter vtrim2 dc = $bit
+alterparam bit0 = 1
+alterparam bit1 = 1
+alterparam bit2 = 1
+reset
 tran 20p 60n
 meas tran idd avg i(vdd) from=30n to=60n
-alter vtune dc = 0.2
+alterparam tune = 0.2
+reset
 tran 20p 60n
 meas tran idd avg i(vdd) from=30n to=60n
 
