@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed against the specification and the locked rows before any circuit was
 drawn, by reading and hand calculation only. A second review of the plan added the cases C1 to
-C4. The table gives each failing case, its severity, the fix that the circuit carries and the run
+C4. The buffer became a self-biased stage and two inverters, and the detector's first comparator
+decision comes about 20 ns after arming; neither changes a budget of the plan. The table gives
+each failing case, its severity, the fix that the circuit carries and the run
 or test that covers it. "Covered" means that the named bench runs in CI and prints the figure;
-"pending" means that the run or part does not exist yet and stands in the pending list.
+"pending" means that the run or part does not exist yet, and "still open" that it runs and misses;
+both stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +52,9 @@ or test that covers it. "Covered" means that the named bench runs in CI and prin
      - serious
      - A switched booster charges the mirror gate within 5 ns, and the bench kick comes at
        en + 10 ns.
-     - wakeup prints wakeup.tail_at_kick_pct (project row tail_at_kick); the step-halving run
-       and model_startup are pending
+     - core bench, project row booster_settle (mirror gate within 5% in 5 ns); wakeup prints
+       wakeup.tail_at_kick_pct (project row tail_at_kick); the kicked start-up moved by 0.35%
+       with the step halved (design notes); model_startup is unmet and pending
      - partly pending
    * - R5
      - The tuning budget missed the low band edge at ff_hot and the high edge at ss_cold.
@@ -63,16 +67,18 @@ or test that covers it. "Covered" means that the named bench runs in CI and prin
        and do not start.
      - serious
      - The pairs are sized for a loop gain of 2 or more at ss_cold and at ss, 1.08 V, 85 C.
-     - wakeup and tuning at ss_cold; the loop gain printed by the model bench is pending
-     - partly pending
+     - model bench prints model.loop_gain at every corner; wakeup and tuning at ss_cold; the
+       crossing run at ss, 1.08 V, 85 C is pending
+     - covered at the three corners
    * - R7
      - The divide-by-2 flop has no slack at 2.5 GHz in the slow Liberty, and a clock bench at
        code 4 alone would miss the band top.
      - serious
      - Q_N drives D alone, clk_out is taken from Q through a kit buffer, and the clock buffer
        gives sharp edges.
-     - clock bench at code 0 and 0.2 V at every corner; divider bench (C1)
-     - covered
+     - clock bench at code 0 and 0.2 V at every corner; divider bench (C1); the kit flop does
+       not toggle at 2.5 GHz at the slow corners, and the rows stay open
+     - still open
    * - R8
      - A kick source resting at 0 V through 10 kohm draws about 100 uA from the off macro.
      - serious
@@ -97,8 +103,9 @@ or test that covers it. "Covered" means that the named bench runs in CI and prin
        there.
      - serious
      - The divider bench runs the buffer and flop at 2.50 GHz from the smallest allowed swing.
-     - divider bench, project row divider_slow_hot (ss_cold corner at 85 C)
-     - covered
+     - divider bench, project row divider_slow_hot (ss_cold corner at 85 C); it misses, because
+       the kit flop toggles only to about 2.2 GHz there (design notes)
+     - still open
    * - C2
      - A detector stuck high passes every wake-up row, because the tank is already at full
        swing when the detector is first sampled.
