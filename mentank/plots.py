@@ -1,0 +1,100 @@
+# Datasheet plots
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import coil  # noqa: E402
+from .measure import tuning  # noqa: E402
+from .measure.waveform import MeasureError, envelope, read_table  # noqa: E402
+
+TUNING_MV = (200, 600, 1000)
+
+
+def wakeup_plot(folder, out):
+    time, columns = read_table(Path(folder) / "wakeup.txt", ("vdiff", "en", "ready", "arm"))
+    peak_times, peaks = envelope(time, columns["vdiff"])
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    axes[0].plot(peak_times * 1e9, peaks, color="tab:blue")
+    axes[0].set_ylabel("swing (V peak)")
+    for name, offset in (("en", 0), ("arm", 1.5), ("ready", 3)):
+        axes[1].plot(time * 1e9, columns[name] + offset, label=name)
+    axes[1].set_ylabel("logic (offset)")
+    axes[1].set_xlabel("time (ns)")
+    axes[1].legend(loc="center right", fontsize=8)
+    figure.suptitle("Wake-up at tt, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
+def tuning_plot(folder, out):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for code in range(8):
+        points = []
+        for millivolt in TUNING_MV:
+            time, columns = read_table(Path(folder) / tuning.point_name(code, millivolt), ("vdiff",))
+            frequency, _ = tuning.frequency_and_swing(time, columns["vdiff"])
+            points.append(frequency / 1e6)
+        axis.plot(np.array(TUNING_MV) / 1e3, points, marker="o", label=f"code {code}")
+    axis.axhspan(2300, 2500, color="0.9")
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("tank frequency (MHz)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title("Tuning at tt, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
+def coil_plot(data_path, out):
+    data = coil.load(data_path)
+    freq = np.linspace(0.5e9, 8e9, 300)
+    reference = coil.differential_impedance(coil.y_parameters(freq, data["reference"]))
+    fitted = coil.fit(coil.frequencies(data["sweep"]), coil.y_parameters(coil.frequencies(data["sweep"]), data["reference"]))
+    model = coil.differential_impedance(coil.y_parameters(freq, fitted))
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3))
+    axes[0].plot(freq / 1e9, coil.inductance(freq, reference) * 1e9, label="reference")
+    axes[0].plot(freq / 1e9, coil.inductance(freq, model) * 1e9, "--", label="fit")
+    axes[0].set_ylabel("L (nH)")
+    axes[1].plot(freq / 1e9, coil.quality(reference), label="reference")
+    axes[1].plot(freq / 1e9, coil.quality(model), "--", label="fit")
+    axes[1].set_ylabel("Q")
+    for axis in axes:
+        axis.set_xlabel("frequency (GHz)")
+        axis.legend(fontsize=8)
+    figure.suptitle("Coil, differential", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw the datasheet's plots from run folders")
+    parser.add_argument("--wakeup", required=True, help="run folder of a wakeup bench run")
+    parser.add_argument("--tuning", required=True, help="run folder of a tuning bench run")
+    parser.add_argument("--data", default="data/coil_reference.toml")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        print("plots: wake-up")
+        wakeup_plot(args.wakeup, out / "wakeup_tt.png")
+        print("plots: tuning")
+        tuning_plot(args.tuning, out / "tuning_tt.png")
+        print("plots: coil")
+        coil_plot(args.data, out / "coil_fit.png")
+    except (MeasureError, coil.CoilDataError, OSError) as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
