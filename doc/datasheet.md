@@ -53,7 +53,7 @@ the tail already settled. The model overestimates the transistors' start-up by a
 
 ## Tuning
 
-Each of the eight codes covers 50 to 120 MHz with vtune between 0.2 and 1.0 V, and adjacent
+Each of the eight codes covers about 50 to 125 MHz with vtune between 0.2 and 1.0 V, and adjacent
 codes overlap by at least 20 MHz at every corner. The varactor curve is not monotonic: the
 frequency is highest near vtune = 0.6 V and falls towards both ends, because the tank's common
 mode puts the varactor into accumulation at low vtune. A frequency loop that drives vtune must
