@@ -5,7 +5,7 @@
 .include macro.inc
 
 * Code 4 at 0.6 V first, then code 0 at 0.2 V, the highest frequency.
-.param en_at=10n kick_at=20n vtune_v=0.6 vref_v=0.1
+.param en_at=10n kick_at=20n vtune_v=0.6 vref_v=0.07
 .param trim0_v=0 trim1_v=0 trim2_v={vdd}
 
 .control

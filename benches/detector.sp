@@ -5,7 +5,7 @@ mentank detector and comparator bench
 * The locked corners carry no tank parameter, so the tank common mode follows the corner's
 * supply: 0.33 V at 1.08 V (ss_cold), 0.6 V at 1.2 V (tt) and 0.78 V at 1.32 V (ff_hot).
 .param tank_cm = {vdd < 1.2 ? 0.33 + (vdd - 1.08)*2.25 : 0.6 + (vdd - 1.2)*1.5}
-.param vref_v = 0.1
+.param vref_v = 0.07
 .param freq = 2.4e9
 
 * supplies, one for each block so that each block's off current is seen alone

@@ -5,7 +5,7 @@
 .include macro.inc
 
 * Enable stays low for 60 ns with clk_ref running, then rises.
-.param en_at=60n kick_at=70n vref_v=0.1
+.param en_at=60n kick_at=70n vref_v=0.07
 .param bit0=0 bit1=0 bit2=1 tune=0.6
 .param trim0_v={vdd*bit0} trim1_v={vdd*bit1} trim2_v={vdd*bit2} vtune_v={tune}
 

@@ -4,7 +4,7 @@
 * high. Both follow the bench's enable node, tail_en, and run from a supply of their own so
 * that the bench's vdd current is the core's alone.
 Vload_supply vdd_load 0 {vdd}
-Vload_ref load_ref_src 0 0.1
+Vload_ref load_ref_src 0 0.07
 Rload_ref load_ref_src load_ref 1k
 Xload_buf vdd_load 0 coil_p coil_n tail_en load_clk buffer
 Xload_div load_q load_qn load_clk load_qn tail_en vdd_load 0 sg13g2_dfrbp_1

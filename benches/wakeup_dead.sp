@@ -7,7 +7,7 @@
 .include ../spice/mentank.spice
 .include macro.inc
 
-.param en_at=10n kick_at=20n vtune_v=0.6 vref_v=0.1
+.param en_at=10n kick_at=20n vtune_v=0.6 vref_v=0.07
 .param trim0_v=0 trim1_v=0 trim2_v={vdd}
 
 * load that kills the tank

@@ -15,7 +15,7 @@ swing, counts four reference cycles and asserts ready. With enable low it draws 
 | trim0, trim1, trim2 | input | CMOS, static | coarse code, trim0 the least significant bit; code 0 is the least bank capacitance and the highest frequency |
 | vtune | input | 0.2 to 1.0 V | varactor tuning voltage; a higher vtune gives a lower frequency |
 | ibias | input | 50 uA into the macro | bias current; the macro opens it while en is low |
-| vref | input | 0.6 V | detector threshold, an offset above the tank's own level; the same value at every corner |
+| vref | input | 0.07 V, sinks about 1.4 uA while armed | detector threshold, an offset above the tank's own level; the same value at every corner |
 | clk_out | output | CMOS, f/2 | divided clock |
 | ready | output | CMOS | clk_out is valid; falls at once when en falls |
 | coil_p, coil_n | analog | tank | the off-core coil connects here |

@@ -141,3 +141,10 @@ filter outputs at vdd while disarmed.
 The comparator drew 0.093 uA at ff_hot with the clock gated, almost all of it standard-cell
 leakage. Its tail is stacked and its output buffer was dropped. It has its own supply in the
 detector bench, so the detector's 0.1 uA row stands alone.
+
+## Detector idle margin at the fast, low-supply crossing
+With vref at 0.1 V the detector's idle margin was 19.9 mV at ff, 1.08 V, 85 C against its 20 mV
+row, and 19.0 mV in one of five ss_cold mismatch samples. A lower vref draws more current through
+the 600 kohm threshold resistor and raises the threshold by about 1 mV for each 30 mV. At 0.07 V
+the crossing gives 21.1 mV and ss_cold 24.0 mV, while the swing margin at ff_hot falls from 36.4 to
+35.3 mV (detector bench, schematic). The mismatch samples were not rerun.
