@@ -6,7 +6,7 @@ CELLS = osc_core buffer detector comparator
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists coil sequencer sequencer-check flow flow-report test wakeup clean
+.PHONY: all netlists coil sequencer sequencer-check flow flow-report test wakeup crossings plots clean
 all: netlists coil sequencer flow
 
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -52,6 +52,20 @@ test: all
 
 wakeup: all
 	signoff sim signoff/mentank.toml wakeup --corner tt
+
+# Crossings of the specification's ranges, outside CI
+crossings: all
+	signoff sim signoff/mentank.toml tuning --corner ss_cold --at temp=85 --out build/crossings/tuning_ss_85
+	signoff sim signoff/mentank.toml tuning --corner ff_hot --at vdd=1.08 --out build/crossings/tuning_ff_108
+	signoff sim signoff/mentank.toml wakeup --corner ss_cold --at temp=85 --samples 0 --out build/crossings/wakeup_ss_85
+	signoff sim signoff/mentank.toml clock --corner ss_cold --at temp=85 --out build/crossings/clock_ss_85
+	signoff sim signoff/mentank.toml detector --corner ff_hot --at vdd=1.08 --out build/crossings/detector_ff_108
+
+# Datasheet plots from fresh tt runs
+plots: all
+	signoff sim signoff/mentank.toml wakeup --corner tt --samples 0 --out build/plots/wakeup
+	signoff sim signoff/mentank.toml tuning --corner tt --out build/plots/tuning
+	$(PYTHON) -m mentank.plots --wakeup build/plots/wakeup/spec/wakeup/tt --tuning build/plots/tuning/spec/tuning/tt
 
 clean:
 	rm -rf build
