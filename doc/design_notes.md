@@ -148,3 +148,10 @@ row, and 19.0 mV in one of five ss_cold mismatch samples. A lower vref draws mor
 the 600 kohm threshold resistor and raises the threshold by about 1 mV for each 30 mV. At 0.07 V
 the crossing gives 21.1 mV and ss_cold 24.0 mV, while the swing margin at ff_hot falls from 36.4 to
 35.3 mV (detector bench, schematic). The mismatch samples were not rerun.
+
+## Crossing runs
+Outside CI (`make crossings`, schematic), tuning at ss, 1.08 V, 85 C gave 2184.6 to 2558.8 MHz
+with 49.9 MHz of overlap and 0.70 V of swing, and at ff, 1.08 V, 85 C 2206.6 to 2545.9 MHz with
+78.2 MHz of overlap and 0.69 V. Wake-up at ss, 1.08 V, 85 C gave ready at 102.9 ns, 92.6 ns after
+the amplitude settled. The clock bench there read 789 MHz at code 4 with a divide error of
+89.8%, the kit flop's failure described above. These runs used vref = 0.1 V.
