@@ -123,9 +123,11 @@ both stand in the pending list.
      - tests/test_clock.py (a missed toggle must read as a large error); clock bench
      - covered
    * - C4
-     - The port table did not say that clk_out toggles before ready and may end in a short
-       pulse when en falls.
-     - minor
-     - The datasheet's port table states it.
+     - clk_out toggles for about 40 ns before ready, and when en falls the divider's reset cuts
+       its last pulse to any width while ready falls too late for the tile to gate its clock.
+       The plan called those first edges hidden.
+     - serious
+     - The datasheet's port table states it: the tile opens its synchronised clock gate only
+       after ready and closes it before it drops en.
      - doc/datasheet.md
      - covered

@@ -16,14 +16,15 @@ swing, counts four reference cycles and asserts ready. With enable low it draws 
 | vtune | input | 0.2 to 1.0 V | varactor tuning voltage; a higher vtune gives a lower frequency |
 | ibias | input | 50 uA into the macro | bias current; the macro opens it while en is low |
 | vref | input | 0.07 V, sinks about 1.4 uA while armed | detector threshold, an offset above the tank's own level; the same value at every corner |
-| clk_out | output | CMOS, f/2 | divided clock |
+| clk_out | output | CMOS, f/2 | divided clock; toggles about 40 ns before ready and may end in a runt (below) |
 | ready | output | CMOS | clk_out is valid; falls at once when en falls |
 | coil_p, coil_n | analog | tank | the off-core coil connects here |
 
-clk_out starts to toggle when the divider leaves reset, four reference cycles before ready
-rises, so that its first edges are hidden from the tile. Use clk_out only while ready is high.
-When en falls, the divider is reset asynchronously, so the last clk_out pulse can be shorter
-than half a period. A tile that gates its clock on ready sees neither.
+clk_out toggles before ready: the divider leaves reset when div_run rises, four reference
+cycles (about 40 ns, some 48 output pulses) before ready, and nothing in the macro hides those
+edges. When en falls, the divider is reset at once, so the last clk_out pulse can be a runt of
+any width up to half a period, and ready falls at the same moment. The tile must therefore open
+its synchronised clock gate only after ready has risen, and close it before it drops en.
 
 ## Operating conditions
 
