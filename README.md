@@ -45,7 +45,7 @@ as well. CI repeats every run with `signoff run`, and its log holds the figures 
 | Active power, bias included | 10 mW max | 4.50 mW | | | power | schematic |
 | Power-down current | 2 uA max | 0.08 uA | | 1.09 uA | power | schematic |
 | clk_out at code 4, 0.6 V | 1150 to 1250 MHz | 1187.8 MHz | | | clock | schematic |
-| Divide error, worst single period | 1% max | 0.08% | CLOCK_SS | 0.08% | clock | schematic |
+| Divide error, worst single period | 1% max | 0.08% | 148% | 0.08% | clock | schematic |
 | Divide error at ss, 1.08 V, 85 C, 2.5 GHz | 1% max | | 85.7% | | divider | schematic |
 | Phase noise at 1 MHz | -108 dBc/Hz max | -121.5 | -126.2 | -119.5 | model | model, from .noise |
 | Model start-up against transistors | 5% max | 33.4% | | | model | model and core schematic |
@@ -79,7 +79,8 @@ Run the tests (this is the command that CI runs):
 
 CI (`.ci/run`) installs what it uses, builds from source, runs the tests, runs `signoff run` on
 every configuration in `signoff/`, prints each bench's wall-clock time and prints
-`signoff/pending`.
+`signoff/pending`. On a clean clone with 8 cores it ends in SIGNOFF OPEN after 31 minutes, one
+minute over its 30-minute aim (see the design notes).
 
 ## Layout of the project
 

@@ -155,3 +155,12 @@ with 49.9 MHz of overlap and 0.70 V of swing, and at ff, 1.08 V, 85 C 2206.6 to 
 78.2 MHz of overlap and 0.69 V. Wake-up at ss, 1.08 V, 85 C gave ready at 102.9 ns, 92.6 ns after
 the amplitude settled. The clock bench there read 789 MHz at code 4 with a divide error of
 89.8%, the kit flop's failure described above. These runs used vref = 0.1 V.
+
+## CI run time
+The whole CI run on a clean clone took 31 min 6 s on 8 cores (build 53 s, tests 5 s, the spec
+check 28 min, the planted faults 2 min), one minute over the 30-minute aim. The wake-up bench
+used 95 CPU-minutes of its 18 runs, and under the run's full load the longest single runs were
+the clock bench at ss_cold (14.1 min) and the power bench (11.7 min), over the plan's 10 minutes a
+run. Each of them simulates the whole macro through the sequencer's 113 ns to ready twice or
+more. The run was made at reltol 1e-3 for the whole-macro benches; at 1e-4 it would take about
+twice as long.
