@@ -164,3 +164,11 @@ the clock bench at ss_cold (14.1 min) and the power bench (11.7 min), over the p
 run. Each of them simulates the whole macro through the sequencer's 113 ns to ready twice or
 more. The run was made at reltol 1e-3 for the whole-macro benches; at 1e-4 it would take about
 twice as long.
+
+## Relative tolerance of the whole-macro benches
+A 40 ns slice of the wake-up bench cost 135 s at reltol 1e-4 and 62 s at 1e-3, while doubling
+the maximum step saved little, so the whole-macro benches set reltol to 1e-3. At tt (schematic,
+signoff sim of the wakeup bench) the two tolerances gave the same ready time (102.56 ns) and
+amplitude settling (5.91 and 5.92 ns), a final swing of 0.879 and 0.874 V and a final frequency of
+2386.8 and 2375.7 MHz; the two runs also differed in length (220 and 170 ns), so the frequency's
+0.5% includes the different final window.
