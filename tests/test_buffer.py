@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from mentank.measure import buffer
-from mentank.measure.waveform import MeasureError
+from mentank.measure.waveform import MeasureError, running_mean
 
 VDD = 1.2
 
@@ -125,10 +125,10 @@ def test_clock_shape_fails_on_a_stuck_clock():
         buffer.clock_shape(time, np.full_like(time, VDD / 2), VDD, 0)
 
 
-def test_cycle_mean_removes_the_drive():
+def test_running_mean_removes_the_drive():
     time = np.arange(0, 10e-9, 1e-12)
     value = 0.5 + 0.2 * np.sin(2 * np.pi * 2.5e9 * time)
-    _, mean = buffer.cycle_mean(time, value, 0.4e-9)
+    _, mean = running_mean(time, value, 0.4e-9)
     assert np.max(np.abs(mean - 0.5)) < 2e-3
 
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, crossings, final_value, first_crossing, read_table, settle_time
+from .waveform import (MeasureError, crossings, final_value, first_crossing, mean_over, read_table, running_mean,
+                       settle_time)
 
 ROOT = Path(__file__).resolve().parents[2]
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -74,15 +75,6 @@ def phase_margin(frequency, gain):
     return 180 + np.degrees(at_crossover), crossover
 
 
-def cycle_mean(time, value, period):
-    """Mean of value over the period that ends at each time, on a uniform grid of period/50."""
-    grid = np.arange(time[0], time[-1], period / 50)
-    sampled = np.interp(grid, time, value)
-    sums = np.concatenate([[0.0], np.cumsum(sampled)])
-    mean = (sums[50:] - sums[:-50]) / 50
-    return grid[49:len(mean) + 49], mean
-
-
 def clock_shape(time, clk, vdd, start):
     """Worst 20-80% rise and fall times (the kit Liberty's slew thresholds), shortest low and high phases."""
     keep = time >= start
@@ -117,9 +109,9 @@ def transient_figures(time, columns, vdd, period):
     off = (time > off_end - np.floor(0.7 * t_en / period) * period) & (time <= off_end)
     if off.sum() < 4 or 0.7 * t_en < period:
         raise MeasureError("too few points before enable")
-    off_current = np.trapezoid(columns["idd"][off], time[off]) / (time[off][-1] - time[off][0])
+    off_current = mean_over(time, columns["idd"], time[off][0], time[off][-1])
 
-    mean_times, bias = cycle_mean(time, columns["bias"], period)
+    mean_times, bias = running_mean(time, columns["bias"], period)
     final_bias = final_value(mean_times, bias, FINAL_WINDOW_S)
     after = mean_times >= t_en
     t_settle = settle_time(mean_times[after], bias[after], final_bias, BIAS_BAND_V / abs(final_bias))
@@ -127,7 +119,7 @@ def transient_figures(time, columns, vdd, period):
     end = time[-1]
     cycles = np.floor(EDGE_WINDOW_S / period) * period
     window = time >= end - cycles
-    active = np.trapezoid(columns["idd"][window], time[window]) / (time[window][-1] - time[window][0])
+    active = mean_over(time, columns["idd"], time[window][0], time[window][-1])
     rise, fall, low, high = clock_shape(time, columns["clk"], vdd, end - EDGE_WINDOW_S)
     return {
         "settle_ns": (t_settle - t_en) * 1e9,

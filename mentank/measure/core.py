@@ -5,27 +5,13 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from .waveform import MeasureError, final_value, first_crossing, read_table, settle_time
+from .waveform import MeasureError, final_value, first_crossing, read_table, running_mean, settle_time
 
 FINAL_WINDOW_S = 10e-9
 TAIL_BAND = 0.05
 AVERAGE_S = 1e-9
 AVERAGE_POINTS = 50
 OFF_POINTS = ("core_off_c0_v200.txt", "core_off_c0_v1000.txt", "core_off_c7_v200.txt", "core_off_c7_v1000.txt")
-
-
-def moving_average(time, value, window):
-    """Mean of value over a window centred on each point of a uniform grid."""
-    step = window / AVERAGE_POINTS
-    grid = np.arange(time[0], time[-1], step)
-    if len(grid) < 2 * AVERAGE_POINTS:
-        raise MeasureError("the run is too short for the averaging window")
-    sampled = np.interp(grid, time, value)
-    kernel = np.ones(AVERAGE_POINTS) / AVERAGE_POINTS
-    average = np.convolve(sampled, kernel, mode="valid")
-    return grid[:len(average)] + (AVERAGE_POINTS - 1) * step / 2, average
 
 
 def enable_figures(time, columns, vdd, kick_s):
@@ -41,7 +27,9 @@ def enable_figures(time, columns, vdd, kick_s):
     t_gate = settle_time(time[after], columns["gate"][after], final_gate, TAIL_BAND)
 
     # Average the tail current over a few cycles, because it carries the oscillation's even harmonics
-    grid, tail = moving_average(time, columns["tail"], AVERAGE_S)
+    # Each mean is placed at the centre of its window
+    ends, tail = running_mean(time, columns["tail"], AVERAGE_S, AVERAGE_POINTS)
+    grid = ends - (AVERAGE_POINTS - 1) * AVERAGE_S / AVERAGE_POINTS / 2
     after = grid >= t_en
     final_tail = final_value(grid[after], tail[after], FINAL_WINDOW_S)
     if final_tail <= 0:

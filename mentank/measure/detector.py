@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, crossings, read_table
+from .waveform import MeasureError, crossings, mean_over, read_table
 
 COLUMNS = ("v(clk)", "v(arm)", "v(det)", "margin", "supply", "supply_cmp", "v(swing)", "v(cm)")
 LATCH_NODES = ("v(xcmp.set_b)", "v(xcmp.reset_b)", "v(xcmp.mid_p)", "v(xcmp.mid_n)", "v(xcmp.set_b_out)",
@@ -68,12 +68,6 @@ def off_windows(time, columns, vdd):
     if not found:
         raise MeasureError("no disarmed window with the tank at vdd and two clock edges")
     return found
-
-
-def mean_over(time, value, start, stop):
-    """Time average between start and stop, by the trapezoid rule on the simulator's own points."""
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
 def figures(time, columns, vdd):

@@ -5,10 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from .waveform import (MeasureError, cycle_frequency, envelope, final_value, first_crossing, read_table,
-                       settle_time, value_at)
+from .waveform import (MeasureError, cycle_frequency, envelope, final_value, first_crossing, mean_over,
+                       read_table, settle_time, value_at)
 
 COLUMNS = ("vdiff", "en", "ready", "arm", "margin", "tail")
 FINAL_WINDOW_S = 20e-9
@@ -20,15 +18,6 @@ TAIL_WINDOW_S = 1e-9
 # The comparator decides first about 20 ns after det_arm rises; until then both detector
 # outputs leave their reset together and the margin reads about zero.
 FIRST_SAMPLE_S = 20e-9
-
-
-def window_mean(time, value, centre, width):
-    """Time average of value over a window of the given width centred on centre."""
-    start, stop = centre - width / 2, centre + width / 2
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"the window around {centre:g} s lies outside the run")
-    grid = np.linspace(start, stop, 201)
-    return float(np.mean(np.interp(grid, time, value)))
 
 
 def figures(time, columns, vdd, kick_s):
@@ -50,13 +39,18 @@ def figures(time, columns, vdd, kick_s):
     t_arm = first_crossing(time, columns["arm"], half, after=t_en, what="det_arm")
     t_sample = t_arm + FIRST_SAMPLE_S
     reached = peak_times[peaks >= SWING_SHARE * final_swing]
-    t_swing = max(reached[0], t_sample) if len(reached) else None
-    if t_swing is None:
+    if not len(reached):
         raise MeasureError("the swing never reaches 90% of its final value")
+    t_swing = max(reached[0], t_sample)
 
+    # Tail current at the kick, against its final value
     final_tail = final_value(time, columns["tail"], FINAL_WINDOW_S)
     if final_tail <= 0:
         raise MeasureError("the final tail current is not positive")
+    kick_start, kick_stop = kick_s - TAIL_WINDOW_S / 2, kick_s + TAIL_WINDOW_S / 2
+    if kick_start < time[0] or kick_stop > time[-1]:
+        raise MeasureError(f"the window around the kick at {kick_s:g} s lies outside the run")
+    tail_at_kick = mean_over(time, columns["tail"], kick_start, kick_stop)
     return {
         "ready_ns": (t_ready - t_en) * 1e9,
         "ready_after_amplitude_ns": (t_ready - t_amplitude) * 1e9,
@@ -66,7 +60,7 @@ def figures(time, columns, vdd, kick_s):
         "final_swing_v": final_swing,
         "final_mhz": final_frequency / 1e6,
         "tail_ma": final_tail * 1e3,
-        "tail_at_kick_pct": 100 * window_mean(time, columns["tail"], kick_s, TAIL_WINDOW_S) / final_tail,
+        "tail_at_kick_pct": 100 * tail_at_kick / final_tail,
         "margin_first_sample_mv": 1e3 * value_at(time, columns["margin"], t_sample),
         "margin_swing_mv": 1e3 * value_at(time, columns["margin"], t_swing),
     }

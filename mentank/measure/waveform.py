@@ -104,3 +104,20 @@ def final_value(time, value, window):
     if len(part) < 4:
         raise MeasureError("too few points in the final window")
     return float(np.mean(part))
+
+
+def mean_over(time, value, start, stop):
+    """Time average between start and stop, by the trapezoid rule on the simulator's own points."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def running_mean(time, value, window, points=50):
+    """Mean of value over the window that ends at each time of a uniform grid of window/points."""
+    step = window / points
+    grid = np.arange(time[0], time[-1], step)
+    if len(grid) < 2 * points:
+        raise MeasureError("the run is too short for the averaging window")
+    sums = np.concatenate([[0.0], np.cumsum(np.interp(grid, time, value))])
+    mean = (sums[points:] - sums[:-points]) / points
+    return grid[points - 1:len(mean) + points - 1], mean
