@@ -1,0 +1,14 @@
+# Layout picture for the datasheet, run by klayout -zz with gds, lyp and png set by -rd
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 640, 520)
+print(f"plot: wrote {png}")
