@@ -4,23 +4,30 @@
 .include ../spice/mentank.spice
 .include macro.inc
 
-* Code 4 at 0.6 V first, then code 0 at 0.2 V, the highest frequency.
-.param en_at=10n kick_at=20n vtune_v=0.6 vref_v=0.07
-.param trim0_v=0 trim1_v=0 trim2_v={vdd}
+* Code 0 at 0.2 V, the highest frequency, at every corner.
+.param en_at=0.5n kick_at={en_at + 5n} vtune_v=0.2 vref_v=0.07
+.param trim0_v=0 trim1_v=0 trim2_v=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(coil_p) v(coil_n) v(clk_out) v(ready)
-tran 10p 160n 0 10p
-let vdiff = v(coil_p) - v(coil_n)
-wrdata clock_centre.txt vdiff clk_out ready
 
-alter vtrim2 dc = 0
-alter vtune dc = 0.2
-tran 10p 160n 0 10p
+* Run through ready and about 14 ns beyond it
+save v(vdd) v(coil_p) v(coil_n) v(clk_out) v(ready)
+tran 10p 118n 0 10p
 let vdiff = v(coil_p) - v(coil_n)
 wrdata clock_top.txt vdiff clk_out ready
+
+* Add code 4 at 0.6 V at the typical supply only
+* The centre code's frequency is specified at tt alone, and the supply is the one corner value
+* that the deck can read.
+if abs(v(vdd)[0] - 1.2) lt 1e-3
+  alter vtrim2 dc = 1.2
+  alter vtune dc = 0.6
+  tran 10p 118n 0 10p
+  let vdiff = v(coil_p) - v(coil_n)
+  wrdata clock_centre.txt vdiff clk_out ready
+end
 .endc
 .end

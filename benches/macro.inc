@@ -1,9 +1,15 @@
 * mentank whole-macro bench
 
-* Parameters set by each bench: en_at, kick_at, trim0_v, trim1_v, trim2_v, vtune_v, vref_v
+* Parameters set by each bench: en_at, kick_at (en_at + 5 ns), trim0_v, trim1_v, trim2_v, vtune_v, vref_v
 
 * Run the whole macro at a relative tolerance of 1e-3, which halves its cost against 1e-4.
 .option reltol=1e-3
+
+* Allow 1000 iterations for the operating point. With the extracted core at ss_cold, gmin and
+* source stepping both failed within the default 100, and the run stopped before the transient.
+.option itl1=1000 itl2=1000
+
+.include klu.inc
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -7,7 +7,7 @@
 .include ../spice/mentank.spice
 .include macro.inc
 
-.param en_at=10n kick_at=20n vtune_v=0.6 vref_v=0.07
+.param en_at=4n kick_at={en_at + 5n} vtune_v=0.6 vref_v=0.07
 .param trim0_v=0 trim1_v=0 trim2_v={vdd}
 
 * load that kills the tank
@@ -16,20 +16,20 @@ XRdead coil_p coil_n 0 rppd w=13e-6 l=1e-6 m=1 b=0
 .control
 set num_threads=1
 save v(vdd) v(coil_p) v(coil_n) v(ready) v(xdut.det) v(xdut.det_p) v(xdut.det_n)
-tran 10p 200n 0 10p
+tran 10p 140n 0 10p
 
 * figures
 let vdiff = v(coil_p) - v(coil_n)
-meas tran swing_peak max vdiff from=30n to=200n
+meas tran swing_peak max vdiff from=24n to=140n
 let swing_mv = 1e3 * swing_peak
 let ready_over = v(ready) - 0.5 * v(vdd)
 let det_over = v(xdut.det) - 0.5 * v(vdd)
-meas tran ready_peak max ready_over from=11n to=200n
-meas tran det_peak max det_over from=11n to=200n
+meas tran ready_peak max ready_over from=5n to=140n
+meas tran det_peak max det_over from=5n to=140n
 let ready_high = ready_peak gt 0
 let det_high = det_peak gt 0
 let margin = v(xdut.det_p) - v(xdut.det_n)
-meas tran margin_peak max margin from=40n to=200n
+meas tran margin_peak max margin from=34n to=140n
 let idle_margin_mv = -1e3 * margin_peak
 print swing_mv ready_high det_high idle_margin_mv
 .endc

@@ -16,13 +16,13 @@ C {opin.sym} -380 -280 0 0 {name=p7 lab=outp}
 C {opin.sym} -380 -250 0 0 {name=p8 lab=outn}
 T {switched bias} -400 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M1 bias diode, same size as M6, M7} 30 -210 0 0 0.2 0.2 {}
+T {M1 bias diode, same size as M7} 30 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l2 lab=pbias}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 300 -200 0 0 {name=R1 w=0.5e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {R1 65 kohm: about 9 uA per branch at tt, by hand estimate} 330 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 -200 0 0 {name=R1 w=0.5e-6 l=44e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {R1 130 kohm: about 4.5 uA in the replica branch at tt. Half the first cut's current widens the detection window at ff_hot} 330 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -230 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 300 -170 0 0 {name=l6 lab=bias_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -38,8 +38,8 @@ C {lab_pin.sym} 920 -170 0 1 {name=l12 lab=pbias}
 C {lab_pin.sym} 880 -200 0 0 {name=l13 lab=arm}
 C {lab_pin.sym} 920 -200 0 1 {name=l14 lab=vdd}
 T {followers: peak pair on the tank, replica pair on the tank centre} -400 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M6, M7 branch sources, 1:1 with M1} 30 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M6 at half of M7, so the peak followers run at half the replica current. Their lower Vgs moves the branches apart by n Ut ln 2, which grows with temperature, where the offset path alone left too little swing margin at ff_hot} 30 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l24 lab=hold_peak}
 C {lab_pin.sym} -20 0 0 0 {name=l25 lab=pbias}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l56 lab=arm}
 C {lab_pin.sym} 620 230 0 1 {name=l57 lab=hold_replica}
 C {lab_pin.sym} 620 200 0 1 {name=l58 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {C1, C2 hold 150 fF: the branch current droops them by about 13 mV between valleys} 930 190 0 0 0.2 0.2 {}
+T {C1, C2 hold 150 fF: the branch current droops them by a few mV between valleys} 930 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 170 0 0 {name=l59 lab=hold_peak}
 C {lab_pin.sym} 900 230 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
@@ -128,8 +128,8 @@ C {lab_pin.sym} 600 630 0 0 {name=l74 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=C4 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l75 lab=outn}
 C {lab_pin.sym} 900 630 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=R6 w=0.5e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {R6 600 kohm: with R4 it pulls outp 3.3% of the way toward vref, which sets the threshold} 1230 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=R6 w=0.5e-6 l=160e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {R6 480 kohm: with R4 it pulls outp 4% of the way toward vref, which sets the threshold} 1230 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 0 {name=l71 lab=outp}
 C {lab_pin.sym} 1200 630 0 0 {name=l72 lab=offset}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -16,6 +16,7 @@ C {ipin.sym} -400 -180 0 0 {name=p7 lab=trim0}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -400 -140 0 0 {name=p9 lab=trim2}
 C {ipin.sym} -400 -120 0 0 {name=p10 lab=vtune}
+C {ipin.sym} -400 -100 0 0 {name=p11 lab=div_run}
 
 T {cross-coupled pairs} 0 -100 0 0 0.3 0.3 {}
 T {W 375u: loop gain 2 at ss_cold in moderate inversion} -20 60 0 0 0.15 0.15 {}
@@ -41,34 +42,27 @@ C {lab_pin.sym} 580 0 0 0 {name=l114 lab=tankp}
 C {lab_pin.sym} 620 30 0 1 {name=l115 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l116 lab=vss}
 
-T {varactors, D S B on vtune} 800 -100 0 0 0.3 0.3 {}
-T {W 320u L 0.5u: span of 1.5 LSB or more at every corner} 780 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MV1 l=0.5u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {varactors, D S B on vtune, gates AC-coupled} 800 -100 0 0 0.3 0.3 {}
+T {W 80u L 0.5u: about two bank steps of span behind the coupling MIM} 780 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MV1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l117 lab=vtune}
-C {lab_pin.sym} 780 0 0 0 {name=l118 lab=tankp}
+C {lab_pin.sym} 780 0 0 0 {name=l118 lab=vgp}
 C {lab_pin.sym} 820 30 0 1 {name=l119 lab=vtune}
 C {lab_pin.sym} 820 0 0 1 {name=l120 lab=vtune}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MV2 l=0.5u w=320u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MV2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l121 lab=vtune}
-C {lab_pin.sym} 980 0 0 0 {name=l122 lab=tankn}
+C {lab_pin.sym} 980 0 0 0 {name=l122 lab=vgn}
 C {lab_pin.sym} 1020 30 0 1 {name=l123 lab=vtune}
 C {lab_pin.sym} 1020 0 0 1 {name=l124 lab=vtune}
 
-T {centring MIM and wire load} 1200 -100 0 0 0.3 0.3 {}
-T {1.3 pF each side: code 4 at 2.4 GHz with 0.6 V tuning} 1180 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCP model=cap_cmim w=29.5e-6 l=29.5e-6 m=1 spiceprefix=X}
+T {centring MIM} 1200 -100 0 0 0.3 0.3 {}
+T {1.5 pF each side: code 0 above 2.5 GHz at ss_cold with the drawn tank wiring, code 7 below 2.3 GHz at ff_hot} 1180 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCP model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l125 lab=tankp}
 C {lab_pin.sym} 1200 30 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN model=cap_cmim w=29.5e-6 l=29.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l127 lab=tankn}
 C {lab_pin.sym} 1300 30 0 0 {name=l128 lab=vss}
-T {10 fF a side: estimated tank wiring from the coil pins to the pairs, bank and varactors} 1380 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CWP model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l129 lab=tankp}
-C {lab_pin.sym} 1400 30 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CWN model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l131 lab=tankn}
-C {lab_pin.sym} 1500 30 0 0 {name=l132 lab=vss}
 
 T {tail mirror, 50 to 1} 0 200 0 0 0.3 0.3 {}
 T {W 50u L 0.25u: 2.5 mA, 50 x MR, short so that the gate charges fast} -20 360 0 0 0.15 0.15 {}
@@ -150,11 +144,11 @@ C {lab_pin.sym} 620 570 0 1 {name=l313 lab=en_on}
 C {lab_pin.sym} 580 600 0 0 {name=l314 lab=en_off}
 C {lab_pin.sym} 620 630 0 1 {name=l315 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l316 lab=vss}
-T {RC sets the boost length, 1.5 to 3 ns over the corners} 780 660 0 0 0.15 0.15 {}
+T {RC sets the boost length, 1.5 to 3 ns over the corners with the drawn wiring on delay (about 35 fF)} 780 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RD w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l317 lab=en_on}
 C {lab_pin.sym} 800 630 0 0 {name=l318 lab=delay}
-C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=CD model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=CD model=cap_cmim w=6.6e-6 l=6.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l319 lab=delay}
 C {lab_pin.sym} 900 630 0 0 {name=l320 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MEP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -201,26 +195,26 @@ C {lab_pin.sym} 2420 600 0 1 {name=l352 lab=vss}
 
 T {capacitor bank, binary} 0 800 0 0 0.3 0.3 {}
 T {each bit two MIMs in series, switch between them} 0 830 0 0 0.15 0.15 {}
-T {bit 0: 80 fF differential, switch 20u} -20 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CB0P model=cap_cmim w=10.3e-6 l=10.3e-6 m=1 spiceprefix=X}
+T {bit 0: 72 fF differential, about 0.55 of the varactor span; switch 18u, scaled with its MIMs} -20 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CB0P model=cap_cmim w=9.77e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l600 lab=tankp}
 C {lab_pin.sym} 0 930 0 0 {name=l601 lab=bank0p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MSW0 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MSW0 l=0.13u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 870 0 1 {name=l602 lab=bank0p}
 C {lab_pin.sym} 80 900 0 0 {name=l603 lab=bit0}
 C {lab_pin.sym} 120 930 0 1 {name=l604 lab=bank0n}
 C {lab_pin.sym} 120 900 0 1 {name=l605 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CB0N model=cap_cmim w=10.3e-6 l=10.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CB0N model=cap_cmim w=9.77e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l606 lab=tankn}
 C {lab_pin.sym} 300 930 0 0 {name=l607 lab=bank0n}
-T {long pulls: vss when on, vdd when off} 380 960 0 0 0.15 0.15 {}
+T {long pulls: vss when on, bank_bias when off} 380 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MPD0P l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l608 lab=bank0p}
 C {lab_pin.sym} 380 900 0 0 {name=l609 lab=bit0}
 C {lab_pin.sym} 420 930 0 1 {name=l610 lab=vss}
 C {lab_pin.sym} 420 900 0 1 {name=l611 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPU0P l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 870 0 1 {name=l612 lab=vdd}
+C {lab_pin.sym} 620 870 0 1 {name=l612 lab=bank_bias}
 C {lab_pin.sym} 580 900 0 0 {name=l613 lab=bit0}
 C {lab_pin.sym} 620 930 0 1 {name=l614 lab=bank0p}
 C {lab_pin.sym} 620 900 0 1 {name=l615 lab=vdd}
@@ -230,7 +224,7 @@ C {lab_pin.sym} 780 900 0 0 {name=l617 lab=bit0}
 C {lab_pin.sym} 820 930 0 1 {name=l618 lab=vss}
 C {lab_pin.sym} 820 900 0 1 {name=l619 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MPU0N l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 870 0 1 {name=l620 lab=vdd}
+C {lab_pin.sym} 1020 870 0 1 {name=l620 lab=bank_bias}
 C {lab_pin.sym} 980 900 0 0 {name=l621 lab=bit0}
 C {lab_pin.sym} 1020 930 0 1 {name=l622 lab=bank0n}
 C {lab_pin.sym} 1020 900 0 1 {name=l623 lab=vdd}
@@ -255,26 +249,26 @@ C {lab_pin.sym} 1820 870 0 1 {name=l636 lab=bit0}
 C {lab_pin.sym} 1780 900 0 0 {name=l637 lab=bit0_b}
 C {lab_pin.sym} 1820 930 0 1 {name=l638 lab=vss}
 C {lab_pin.sym} 1820 900 0 1 {name=l639 lab=vss}
-T {bit 1: 160 fF differential, switch 40u} -20 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CB1P model=cap_cmim w=20.6e-6 l=10.3e-6 m=1 spiceprefix=X}
+T {bit 1: 144 fF differential, switch 36u} -20 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CB1P model=cap_cmim w=19.54e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l640 lab=tankp}
 C {lab_pin.sym} 0 1330 0 0 {name=l641 lab=bank1p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MSW1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MSW1 l=0.13u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1270 0 1 {name=l642 lab=bank1p}
 C {lab_pin.sym} 80 1300 0 0 {name=l643 lab=bit1}
 C {lab_pin.sym} 120 1330 0 1 {name=l644 lab=bank1n}
 C {lab_pin.sym} 120 1300 0 1 {name=l645 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 1300 0 0 {name=CB1N model=cap_cmim w=20.6e-6 l=10.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1300 0 0 {name=CB1N model=cap_cmim w=19.54e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1270 0 0 {name=l646 lab=tankn}
 C {lab_pin.sym} 300 1330 0 0 {name=l647 lab=bank1n}
-T {long pulls: vss when on, vdd when off} 380 1360 0 0 0.15 0.15 {}
+T {long pulls: vss when on, bank_bias when off} 380 1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=MPD1P l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 1 {name=l648 lab=bank1p}
 C {lab_pin.sym} 380 1300 0 0 {name=l649 lab=bit1}
 C {lab_pin.sym} 420 1330 0 1 {name=l650 lab=vss}
 C {lab_pin.sym} 420 1300 0 1 {name=l651 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=MPU1P l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 1 {name=l652 lab=vdd}
+C {lab_pin.sym} 620 1270 0 1 {name=l652 lab=bank_bias}
 C {lab_pin.sym} 580 1300 0 0 {name=l653 lab=bit1}
 C {lab_pin.sym} 620 1330 0 1 {name=l654 lab=bank1p}
 C {lab_pin.sym} 620 1300 0 1 {name=l655 lab=vdd}
@@ -284,7 +278,7 @@ C {lab_pin.sym} 780 1300 0 0 {name=l657 lab=bit1}
 C {lab_pin.sym} 820 1330 0 1 {name=l658 lab=vss}
 C {lab_pin.sym} 820 1300 0 1 {name=l659 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MPU1N l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1270 0 1 {name=l660 lab=vdd}
+C {lab_pin.sym} 1020 1270 0 1 {name=l660 lab=bank_bias}
 C {lab_pin.sym} 980 1300 0 0 {name=l661 lab=bit1}
 C {lab_pin.sym} 1020 1330 0 1 {name=l662 lab=bank1n}
 C {lab_pin.sym} 1020 1300 0 1 {name=l663 lab=vdd}
@@ -309,26 +303,26 @@ C {lab_pin.sym} 1820 1270 0 1 {name=l676 lab=bit1}
 C {lab_pin.sym} 1780 1300 0 0 {name=l677 lab=bit1_b}
 C {lab_pin.sym} 1820 1330 0 1 {name=l678 lab=vss}
 C {lab_pin.sym} 1820 1300 0 1 {name=l679 lab=vss}
-T {bit 2: 320 fF differential, switch 80u} -20 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CB2P model=cap_cmim w=41.2e-6 l=10.3e-6 m=1 spiceprefix=X}
+T {bit 2: 288 fF differential, switch 72u} -20 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CB2P model=cap_cmim w=39.08e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l680 lab=tankp}
 C {lab_pin.sym} 0 1730 0 0 {name=l681 lab=bank2p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=MSW2 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=MSW2 l=0.13u w=72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1670 0 1 {name=l682 lab=bank2p}
 C {lab_pin.sym} 80 1700 0 0 {name=l683 lab=bit2}
 C {lab_pin.sym} 120 1730 0 1 {name=l684 lab=bank2n}
 C {lab_pin.sym} 120 1700 0 1 {name=l685 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CB2N model=cap_cmim w=41.2e-6 l=10.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CB2N model=cap_cmim w=39.08e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1670 0 0 {name=l686 lab=tankn}
 C {lab_pin.sym} 300 1730 0 0 {name=l687 lab=bank2n}
-T {long pulls: vss when on, vdd when off} 380 1760 0 0 0.15 0.15 {}
+T {long pulls: vss when on, bank_bias when off} 380 1760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MPD2P l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1670 0 1 {name=l688 lab=bank2p}
 C {lab_pin.sym} 380 1700 0 0 {name=l689 lab=bit2}
 C {lab_pin.sym} 420 1730 0 1 {name=l690 lab=vss}
 C {lab_pin.sym} 420 1700 0 1 {name=l691 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1700 0 0 {name=MPU2P l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1670 0 1 {name=l692 lab=vdd}
+C {lab_pin.sym} 620 1670 0 1 {name=l692 lab=bank_bias}
 C {lab_pin.sym} 580 1700 0 0 {name=l693 lab=bit2}
 C {lab_pin.sym} 620 1730 0 1 {name=l694 lab=bank2p}
 C {lab_pin.sym} 620 1700 0 1 {name=l695 lab=vdd}
@@ -338,7 +332,7 @@ C {lab_pin.sym} 780 1700 0 0 {name=l697 lab=bit2}
 C {lab_pin.sym} 820 1730 0 1 {name=l698 lab=vss}
 C {lab_pin.sym} 820 1700 0 1 {name=l699 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1700 0 0 {name=MPU2N l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1670 0 1 {name=l700 lab=vdd}
+C {lab_pin.sym} 1020 1670 0 1 {name=l700 lab=bank_bias}
 C {lab_pin.sym} 980 1700 0 0 {name=l701 lab=bit2}
 C {lab_pin.sym} 1020 1730 0 1 {name=l702 lab=bank2n}
 C {lab_pin.sym} 1020 1700 0 1 {name=l703 lab=vdd}
@@ -374,3 +368,74 @@ C {lab_pin.sym} 2820 570 0 1 {name=l357 lab=boost_late}
 C {lab_pin.sym} 2780 600 0 0 {name=l358 lab=boost}
 C {lab_pin.sym} 2820 630 0 1 {name=l359 lab=vss}
 C {lab_pin.sym} 2820 600 0 1 {name=l360 lab=vss}
+
+T {varactor gate bias} 0 2000 0 0 0.3 0.3 {}
+T {2.5 pF: five times the varactor's largest capacitance} -20 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CGP model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=lCGPa lab=tankp}
+C {lab_pin.sym} 0 2130 0 0 {name=lCGPb lab=vgp}
+C {sg13g2_pr/cap_cmim.sym} 100 2100 0 0 {name=CGN model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2070 0 0 {name=lCGNa lab=tankn}
+C {lab_pin.sym} 100 2130 0 0 {name=lCGNb lab=vgn}
+T {L 560u: 1 Mohm or more at ff_hot, low FM noise on the gate} 180 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 200 2100 0 0 {name=RGP w=0.5e-6 l=560e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2070 0 0 {name=lRGPa lab=vgp}
+C {lab_pin.sym} 200 2130 0 0 {name=lRGPb lab=vss}
+C {sg13g2_pr/rhigh.sym} 300 2100 0 0 {name=RGN w=0.5e-6 l=560e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2070 0 0 {name=lRGNa lab=vgn}
+C {lab_pin.sym} 300 2130 0 0 {name=lRGNb lab=vss}
+T {W 4u: about 200 ohm on, well under RIP, holds the gates at vss until div_run rises} 380 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=lMGPd lab=vgp_hold}
+C {lab_pin.sym} 380 2100 0 0 {name=lMGPg lab=gate_hold}
+C {lab_pin.sym} 420 2130 0 1 {name=lMGPs lab=vss}
+C {lab_pin.sym} 420 2100 0 1 {name=lMGPb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=MGN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 1 {name=lMGNd lab=vgn_hold}
+C {lab_pin.sym} 580 2100 0 0 {name=lMGNg lab=gate_hold}
+C {lab_pin.sym} 620 2130 0 1 {name=lMGNs lab=vss}
+C {lab_pin.sym} 620 2100 0 1 {name=lMGNb lab=vss}
+T {minimum inverter, gate_hold high while div_run is low; drives two 4u gates} 780 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=MHP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 1 {name=lMHPd lab=vdd}
+C {lab_pin.sym} 780 2100 0 0 {name=lMHPg lab=div_run}
+C {lab_pin.sym} 820 2130 0 1 {name=lMHPs lab=gate_hold}
+C {lab_pin.sym} 820 2100 0 1 {name=lMHPb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2100 0 0 {name=MHN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 1 {name=lMHNd lab=gate_hold}
+C {lab_pin.sym} 980 2100 0 0 {name=lMHNg lab=div_run}
+C {lab_pin.sym} 1020 2130 0 1 {name=lMHNs lab=vss}
+C {lab_pin.sym} 1020 2100 0 1 {name=lMHNb lab=vss}
+
+T {The hold switches rectify the gate swing, so they sit behind RC filters and only R and C touch vgp and vgn.} 0 1960 0 0 0.15 0.15 {}
+T {3 kohm: gate settles with a 9 ns time constant after the enable step, costs about 3% of the tank's parallel resistance} 1180 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 2100 0 0 {name=RIP w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2070 0 0 {name=lRIPa lab=vgp}
+C {lab_pin.sym} 1200 2130 0 0 {name=lRIPb lab=vgp_hold}
+C {sg13g2_pr/rppd.sym} 1300 2100 0 0 {name=RIN w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 2070 0 0 {name=lRINa lab=vgn}
+C {lab_pin.sym} 1300 2130 0 0 {name=lRINb lab=vgn_hold}
+T {1 pF: 66 ohm at 2.4 GHz, leaves about 8 mV of swing on the switch, on or off} 1380 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2100 0 0 {name=CHP model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2070 0 0 {name=lCHPa lab=vgp_hold}
+C {lab_pin.sym} 1400 2130 0 0 {name=lCHPb lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 2100 0 0 {name=CHN model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2070 0 0 {name=lCHNa lab=vgn_hold}
+C {lab_pin.sym} 1500 2130 0 0 {name=lCHNb lab=vss}
+
+T {off-state bank bias} 0 2300 0 0 0.3 0.3 {}
+T {0.6 vdd while enabled, so an off bank node peaks near 1.2 V at ff_hot; vdd and no current when off} 0 2330 0 0 0.15 0.15 {}
+T {40k: 0.6 vdd with RBD, 12 uA} 0 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 2400 0 0 {name=RBU w=1e-6 l=28.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2370 0 0 {name=lRBUa lab=vdd}
+C {lab_pin.sym} 0 2430 0 0 {name=lRBUb lab=bank_bias}
+T {60k} 100 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 100 2400 0 0 {name=RBD w=1e-6 l=42.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2370 0 0 {name=lRBDa lab=bank_bias}
+C {lab_pin.sym} 100 2430 0 0 {name=lRBDb lab=bank_bias_sw}
+T {W 2u: small against 60k} 180 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MBE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2370 0 1 {name=lMBEd lab=bank_bias_sw}
+C {lab_pin.sym} 180 2400 0 0 {name=lMBEg lab=en_on}
+C {lab_pin.sym} 220 2430 0 1 {name=lMBEs lab=vss}
+C {lab_pin.sym} 220 2400 0 1 {name=lMBEb lab=vss}

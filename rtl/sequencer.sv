@@ -17,7 +17,6 @@ module sequencer #(
 
   typedef enum logic [2:0] {
     IDLE  = 3'd0,
-    SYNC  = 3'd1,
     ARM   = 3'd2,
     WAIT  = 3'd3,
     COUNT = 3'd4,
@@ -25,7 +24,8 @@ module sequencer #(
   } state_t;
 
   state_t state;
-  logic [1:0] en_sync;
+  logic [1:0] release_sync;
+  logic running;
   logic det_seen;
   logic [$clog2(COUNT_CYCLES)-1:0] cycles;
 
@@ -33,20 +33,26 @@ module sequencer #(
   assign tail_en = en;
   assign buf_en  = en;
 
-  // Every flop is cleared asynchronously while en is low, and ready is gated by en so
-  // that it falls at once, before any flop has reset.
+  // Reset synchroniser
+  // en may rise in a high phase of clk, where the clock gate passes an edge right behind it.
+  // Only these two flops see that race; the state flops leave reset one clk-to-Q after an edge.
   always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
-      en_sync  <= 2'b00;
+    if (!en) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign running = release_sync[1];
+
+  // State machine, cleared while the synchroniser holds it
+  always_ff @(posedge clk or negedge running) begin
+    if (!running) begin
       state    <= IDLE;
       det_seen <= 1'b0;
       cycles   <= '0;
     end else begin
-      en_sync <= {en_sync[0], 1'b1};
       case (state)
-        IDLE: state <= SYNC;
-        SYNC: if (en_sync[1]) state <= ARM;
-        ARM: state <= WAIT;
+        IDLE: state <= ARM;
+        ARM:  state <= WAIT;
         WAIT: begin
           det_seen <= det;
           if (det && det_seen) state <= COUNT;
@@ -61,6 +67,8 @@ module sequencer #(
     end
   end
 
+  // Outputs
+  // ready is gated by en so that it falls at once, ahead of the flops' reset.
   assign det_arm = (state == ARM) || (state == WAIT) || (state == COUNT);
   assign div_run = (state == COUNT) || (state == READY);
   assign ready   = (state == READY) && en;

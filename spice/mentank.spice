@@ -14,7 +14,7 @@ xseq en clk_gated det tail_en buf_en det_arm div_run ready_int vdd vss sequencer
 xready ready ready_int vdd vss sg13g2_buf_2
 
 * oscillator core on the coil pins
-xcore vdd vss coil_p coil_n ibias tail_en trim0 trim1 trim2 vtune osc_core
+xcore vdd vss coil_p coil_n ibias tail_en trim0 trim1 trim2 vtune div_run osc_core
 
 * amplitude detector and comparator
 xdet vdd vss coil_p coil_n vref det_arm det_p det_n detector

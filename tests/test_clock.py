@@ -117,6 +117,33 @@ def test_main_starts_where_ready_rises(tmp_path, capsys):
     assert found["divide_error_pct"] < 0.2
 
 
+def test_main_reads_both_settings_at_the_typical_supply(tmp_path, capsys):
+    print("clock: centre and top files by default at 1.2 V")
+    files(tmp_path)
+    (tmp_path / "clean.txt").rename(tmp_path / clock.CENTRE_FILE)
+    (tmp_path / "late.txt").rename(tmp_path / clock.TOP_FILE)
+    found = figures(capsys, [str(tmp_path), "--vdd", "1.2"])
+    assert found["out_mhz"] == pytest.approx(1200, rel=2e-3)
+    assert found["divide_error_pct"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_main_reads_the_top_setting_alone_at_other_supplies(tmp_path, capsys):
+    print("clock: top file alone by default at 1.08 V")
+    files(tmp_path)
+    (tmp_path / "late.txt").rename(tmp_path / clock.TOP_FILE)
+    found = figures(capsys, [str(tmp_path), "--vdd", "1.08"])
+    assert "out_mhz" not in found
+    assert found["top_mhz"] == pytest.approx(1250, rel=2e-3)
+    assert found["divide_error_pct"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_main_fails_without_the_centre_file_at_the_typical_supply(tmp_path):
+    print("clock: centre file missing at 1.2 V")
+    files(tmp_path)
+    (tmp_path / "late.txt").rename(tmp_path / clock.TOP_FILE)
+    assert clock.main([str(tmp_path), "--vdd", "1.2"]) == 1
+
+
 def test_main_fails_on_a_missing_file(tmp_path):
     print("clock: a missing file fails")
     files(tmp_path)

@@ -12,6 +12,9 @@ VDD = 1.2
 EN_S = 5e-9
 KICK_S = 15e-9
 STEP_S = 10e-12
+SWITCH_OHM = 4.0
+REFERENCE_A = 62e-6
+JUNCTION_A = 0.4e-3
 
 
 def enable_table(tau_s, final_a=2.5e-3, ripple=0.05, overshoot=0.0):
@@ -22,7 +25,8 @@ def enable_table(tau_s, final_a=2.5e-3, ripple=0.05, overshoot=0.0):
     tail = tail * (1 + ripple * np.sin(2 * math.pi * 4.8e9 * time))
     tail_en = np.where(time > EN_S, VDD, 0.0)
     gate = np.where(time > EN_S, 0.6 * (1 - np.exp(-since / (tau_s / 2))), 0.0)
-    return time, {"tail_en": tail_en, "gate": gate, "tail": tail, "supply": tail + 0.2e-3}
+    return time, {"tail_en": tail_en, "gate": gate, "tail_sw": tail * SWITCH_OHM, "supply": tail - JUNCTION_A,
+                  "sink": tail + REFERENCE_A}
 
 
 def centred_settle_ns(tau_s):
@@ -45,8 +49,9 @@ def test_first_order_settle(tau_s):
     found = core.enable_figures(time, columns, VDD, KICK_S)
     assert found["tail_settle_ns"] == pytest.approx(centred_settle_ns(tau_s), abs=0.1)
     assert found["gate_settle_ns"] == pytest.approx(tau_s / 2 * math.log(20) * 1e9, abs=0.02)
-    assert found["tail_ma"] == pytest.approx(2.5, rel=2e-3)
-    assert found["active_supply_ma"] == pytest.approx(2.7, rel=2e-3)
+    assert found["tail_ma"] == pytest.approx(2.562, rel=2e-3)
+    assert found["tail_switch_mv"] == pytest.approx(10, rel=2e-3)
+    assert found["active_supply_ma"] == pytest.approx(2.1, rel=2e-3)
     expected = 100 * (1 - math.exp(-(KICK_S - EN_S) / tau_s))
     assert found["tail_at_kick_pct"] == pytest.approx(expected, abs=0.3)
 
@@ -69,7 +74,7 @@ def test_late_enable_shifts_nothing():
 def test_tail_never_rising_fails():
     print("a tail that stays off")
     time, columns = enable_table(1e-9)
-    columns["tail"] = np.zeros_like(time)
+    columns["tail_sw"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
         core.enable_figures(time, columns, VDD, KICK_S)
 
@@ -95,9 +100,9 @@ def test_garbled_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     write_off(tmp_path, [0.1e-6] * 4)
     time, columns = enable_table(1e-9)
-    rows = ["time tail_en gate tail supply"]
-    rows += [f"{t:.6e} {a:.6e} {g:.6e} {b:.6e} {c:.6e}" for t, a, g, b, c in
-             zip(time, columns["tail_en"], columns["gate"], columns["tail"], columns["supply"])]
+    rows = ["time tail_en gate tail_sw supply sink"]
+    rows += [f"{t:.6e} {a:.6e} {g:.6e} {b:.6e} {c:.6e} {d:.6e}" for t, a, g, b, c, d in
+             zip(time, columns["tail_en"], columns["gate"], columns["tail_sw"], columns["supply"], columns["sink"])]
     path = tmp_path / "core_enable.txt"
     path.write_text("\n".join(rows) + "\n")
     assert core.main([str(tmp_path), "--kick-ns", "15"]) == 0

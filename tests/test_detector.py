@@ -10,17 +10,27 @@ from mentank.measure.waveform import MeasureError
 
 VDD = 1.2
 STEP = 0.1e-9
-END = 560e-9
+END = 925e-9
 CASES = Path(__file__).parent / "cases"
+VREF = 0.07
 
-# arm windows of the bench: (rise, fall, swing, tank common mode)
-SCHEDULE = [(95.5e-9, 175.5e-9, 0.0), (195.5e-9, 275.5e-9, 0.36), (295.5e-9, 375.5e-9, 0.40), (475.5e-9, END, 0.0)]
+# arm windows of the bench: (rise, fall, swing)
+SCHEDULE = [(95.5e-9, 175.5e-9, 0.0), (195.5e-9, 275.5e-9, 0.36), (295.5e-9, 375.5e-9, 0.40), (475.5e-9, 555.5e-9, 0.0)]
 OFF = [(0.0, 82e-9), (387e-9, 475.5e-9)]
+# stepped windows: (rise, fall, vref, first step), seven 50 mV steps of 20 ns from 0.1 V
+STEPPED = [(565.5e-9, 735.5e-9, 0.8 * VREF, 595e-9), (745.5e-9, 915.5e-9, 1.2 * VREF, 775e-9)]
+
+
+def linear_threshold(vref, slope=0.5, at_vref=0.2):
+    return at_vref + slope * (vref - VREF)
 
 
 def bench(idle=(-0.040, -0.040), swing=0.030, delay=12e-9, off=(0.05e-6, 0.05e-6), off_cmp=(0.03e-6, 0.03e-6),
-          node=0.06, idle_pulse=False):
-    """Waveforms shaped like the detector bench's, with known figures."""
+          node=0.06, idle_pulse=False, threshold=linear_threshold):
+    """Waveforms shaped like the detector bench's, with known figures.
+
+    In the stepped windows the margin is half the swing's excess over threshold(vref).
+    """
     time = np.arange(0, END + STEP / 2, STEP)
     columns = {name: np.zeros_like(time) for name in detector.COLUMNS + detector.LATCH_NODES}
 
@@ -30,13 +40,21 @@ def bench(idle=(-0.040, -0.040), swing=0.030, delay=12e-9, off=(0.05e-6, 0.05e-6
     columns["v(clk)"][time < 5e-9] = 0.0
 
     # Tank at vdd while disarmed at the ends, at 0.6 V between
-    columns["v(cm)"] = np.where((time > 82e-9) & (time < 387e-9), 0.6, VDD)
+    columns["v(cm)"] = np.where(((time > 82e-9) & (time < 387e-9)) | (time > 562e-9), 0.6, VDD)
+    columns["v(vref)"] = np.where(time < 560e-9, VREF, np.where(time < 740e-9, 0.8 * VREF, 1.2 * VREF))
     margins = {0: idle[0], 1: swing, 2: 0.05, 3: idle[1]}
     for index, (rise, fall, level) in enumerate(SCHEDULE):
         inside = (time >= rise) & (time < fall)
         columns["v(arm)"][inside] = VDD
         columns["v(swing)"][inside] = level
         columns["margin"][inside] = margins[index]
+
+    for rise, fall, vref, first in STEPPED:
+        inside = (time >= rise) & (time < fall)
+        columns["v(arm)"][inside] = VDD
+        step = np.clip(np.floor((time - first) / 20e-9) + 1, 0, 7)
+        columns["v(swing)"][inside] = np.where(step > 0, 0.05 * (step + 1), 0.0)[inside]
+        columns["margin"][inside] = 0.5 * (columns["v(swing)"][inside] - threshold(vref))
 
     # Swing steps while disarmed, ahead of its window
     for rise, fall, level in SCHEDULE[1:3]:
@@ -73,6 +91,40 @@ def test_known_answers():
     assert found["detector"]["off_ua"] == pytest.approx(0.05, rel=0.01)
     assert found["comparator"]["latch_mid_pct"] == pytest.approx(5, abs=0.01)
     assert found["comparator"]["off_ua"] == pytest.approx(0.03, rel=0.01)
+
+
+def test_threshold_and_slope():
+    print("detector: thresholds 0.193 and 0.207 V at vref 0.056 and 0.084 V")
+    found = detector.figures(*bench(), VDD)["detector"]
+    assert found["threshold_low_vref_mv"] == pytest.approx(193, abs=0.01)
+    assert found["threshold_high_vref_mv"] == pytest.approx(207, abs=0.01)
+    assert found["threshold_slope"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_threshold_falling_with_vref_gives_a_negative_slope():
+    print("detector: a threshold that falls as vref rises")
+    found = detector.figures(*bench(threshold=lambda vref: linear_threshold(vref, slope=-0.04)), VDD)["detector"]
+    assert found["threshold_slope"] == pytest.approx(-0.04, abs=1e-4)
+    assert found["threshold_low_vref_mv"] > found["threshold_high_vref_mv"]
+
+
+def test_threshold_beyond_the_steps_is_left_out():
+    print("detector: a margin that never crosses zero in a stepped window")
+    with pytest.raises(MeasureError, match="does not cross zero"):
+        detector.threshold_slope(*bench(threshold=lambda vref: 0.5), VDD)
+    found = detector.figures(*bench(threshold=lambda vref: 0.5), VDD)["detector"]
+    assert found["threshold_low_vref_mv"] is None
+    assert found["threshold_high_vref_mv"] is None
+    assert found["threshold_slope"] is None
+    assert found["swing_margin_mv"] is not None
+
+
+def test_missing_stepped_window_fails():
+    print("detector: one stepped window only")
+    time, columns = bench()
+    columns["v(arm)"][time > 740e-9] = 0.0
+    with pytest.raises(MeasureError, match="stepped windows"):
+        detector.figures(time, columns, VDD)
 
 
 def test_signs():
@@ -118,10 +170,22 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     print("detector: command line on a written table")
     write(tmp_path / "detector.txt", *bench())
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert detector.main([str(tmp_path)]) == 0
+    assert detector.main([str(tmp_path), "--part", "detector"]) == 0
     assert "swing_margin_mv = 30" in capsys.readouterr().out
     assert detector.main([str(tmp_path), "--part", "comparator"]) == 0
     assert "latch_mid_pct = 5" in capsys.readouterr().out
+
+
+def test_main_prints_both_parts_apart(tmp_path, monkeypatch, capsys):
+    print("detector: both parts, with the two off currents under their own names")
+    write(tmp_path / "detector.txt", *bench(off=(0.05e-6, 0.05e-6), off_cmp=(0.03e-6, 0.03e-6)))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert detector.main([str(tmp_path), "--part", "all"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["off_ua"]) == pytest.approx(0.05, rel=0.01)
+    assert float(printed["comparator_off_ua"]) == pytest.approx(0.03, rel=0.01)
+    assert float(printed["latch_mid_pct"]) == pytest.approx(5, abs=0.01)
+    assert float(printed["swing_margin_mv"]) == pytest.approx(30, abs=0.01)
 
 
 def test_missing_column(tmp_path, monkeypatch):

@@ -9,16 +9,34 @@ from mentank.measure import tuning
 from mentank.measure.waveform import MeasureError
 
 STEP_S = 5e-12
-LENGTH_S = 30e-9
+LENGTH_S = 14e-9
 
 
-def write_point(folder, code, millivolt, frequency, swing, decay_s=None):
+def bank_waves(time, frequency, stress=None):
+    """Bank nodes with every bit off, held at a 1.2 V bias with 0.3 V of swing.
+
+    stress = (bit, node, peak) lifts one node's swing so that its gate-to-drain peak is known."""
+    columns = {"bias": np.full_like(time, 1.2)}
+    for bit in tuning.BITS:
+        columns[f"bit{bit}"] = np.zeros_like(time)
+        for node, sign in (("bankp", 1), ("bankn", -1)):
+            swing = 0.3
+            if stress is not None and stress[:2] == (bit, node):
+                swing = stress[2] - 1.2
+            columns[f"{node}{bit}"] = 1.2 + sign * swing * np.sin(2 * math.pi * frequency * time)
+    return columns
+
+
+def write_point(folder, code, millivolt, frequency, swing, decay_s=None, stress=None):
     time = np.arange(0, LENGTH_S, STEP_S)
     amplitude = swing * np.ones_like(time)
     if decay_s is not None:
         amplitude = swing * np.exp(-time / decay_s)
     vdiff = amplitude * np.sin(2 * math.pi * frequency * time + 0.3)
-    lines = ["time vdiff vcm"] + [f"{t:.6e} {v:.6e} 0.6" for t, v in zip(time, vdiff)]
+    columns = {"vdiff": vdiff, "vcm": np.full_like(time, 0.6)} | bank_waves(time, frequency, stress)
+    names = list(columns)
+    table = np.column_stack([time] + [columns[name] for name in names])
+    lines = ["time " + " ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in table]
     (folder / tuning.point_name(code, millivolt)).write_text("\n".join(lines) + "\n")
 
 
@@ -28,13 +46,14 @@ def plan(high_mhz=2600.0, step_mhz=40.0, span_mhz=60.0):
     for code in tuning.CODES:
         top = high_mhz - step_mhz * code
         for index, millivolt in enumerate(tuning.TUNE_MV):
-            table[code, millivolt] = (top - span_mhz * index / 2) * 1e6
+            table[code, millivolt] = (top - span_mhz * index / (len(tuning.TUNE_MV) - 1)) * 1e6
     return table
 
 
-def write_plan(folder, table, swing=0.8, swings=None):
+def write_plan(folder, table, swing=0.8, swings=None, stresses=None):
     for (code, millivolt), frequency in table.items():
-        write_point(folder, code, millivolt, frequency, (swings or {}).get((code, millivolt), swing))
+        write_point(folder, code, millivolt, frequency, (swings or {}).get((code, millivolt), swing),
+                    stress=(stresses or {}).get((code, millivolt)))
 
 
 def test_known_sine(tmp_path):
@@ -56,6 +75,62 @@ def test_whole_sweep(tmp_path):
     assert found["swing_v"] == pytest.approx(0.45, rel=3e-3)
     assert found["code3_low_mhz"] == pytest.approx(2600 - 120 - 60, abs=0.5)
     assert found["code3_high_mhz"] == pytest.approx(2600 - 120, abs=0.5)
+    assert found["code3_gain_mhz_per_v"] == pytest.approx(60 / 0.8, abs=0.5)
+    assert found["reverse_mhz"] == pytest.approx(-15, abs=0.5)
+    assert found["bank_stress_v"] == pytest.approx(1.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("where", [(0, 400), (7, 1000), (4, 600)])
+def test_reversed_step(tmp_path, where):
+    code, millivolt = where
+    print(f"frequency rises by 8 MHz into code {code}, {millivolt} mV")
+    table = plan()
+    index = tuning.TUNE_MV.index(millivolt)
+    table[code, millivolt] = table[code, tuning.TUNE_MV[index - 1]] + 8e6
+    write_plan(tmp_path, table)
+    found = tuning.figures(tmp_path)
+    assert found["reverse_mhz"] == pytest.approx(8, abs=0.5)
+
+
+def test_largest_rise_in_either_order():
+    print("two rises of 3 and 9 MHz, in both orders")
+    falling = [2500e6, 2490e6, 2480e6, 2470e6, 2460e6]
+    first = list(falling)
+    first[1], first[3] = first[0] + 9e6, first[2] + 3e6
+    second = list(falling)
+    second[1], second[3] = second[0] + 3e6, second[2] + 9e6
+    assert tuning.largest_rise(first) / 1e6 == pytest.approx(9)
+    assert tuning.largest_rise(second) / 1e6 == pytest.approx(9)
+    assert tuning.largest_rise(falling) / 1e6 == pytest.approx(-10)
+
+
+def test_gain_sign(tmp_path):
+    print("a code tuned upwards reads as a negative gain")
+    table = plan()
+    for index, millivolt in enumerate(tuning.TUNE_MV):
+        table[2, millivolt] = (2500 + 20 * index) * 1e6
+    write_plan(tmp_path, table)
+    found = tuning.figures(tmp_path)
+    assert found["code2_gain_mhz_per_v"] == pytest.approx(-100, abs=0.5)
+    assert found["code1_gain_mhz_per_v"] == pytest.approx(75, abs=0.5)
+    assert found["reverse_mhz"] == pytest.approx(20, abs=0.5)
+
+
+@pytest.mark.parametrize("stress", [((0, 200), (0, "bankp", 1.71)), ((6, 1000), (2, "bankn", 1.71))])
+def test_bank_stress_worst_in_either_place(tmp_path, stress):
+    where, node = stress
+    print(f"a 1.71 V peak on {node[1]}{node[0]} at code {where[0]}, {where[1]} mV")
+    write_plan(tmp_path, plan(), stresses={where: node, (3, 600): (1, "bankp", 1.6)})
+    assert tuning.figures(tmp_path)["bank_stress_v"] == pytest.approx(1.71, abs=2e-3)
+
+
+def test_bank_stress_below_vss():
+    print("a bank node swinging below vss stresses an on switch's gate against its drain")
+    time = np.arange(0, LENGTH_S, STEP_S)
+    columns = bank_waves(time, 2.4e9)
+    columns["bit1"] = np.full_like(time, 1.2)
+    columns["bankp1"] = -0.5 * np.abs(np.sin(2 * math.pi * 2.4e9 * time))
+    assert tuning.bank_stress(time, columns) == pytest.approx(1.7, abs=2e-3)
 
 
 def test_gap_is_negative(tmp_path):
@@ -86,7 +161,7 @@ def test_half_frequency_caught(tmp_path):
     print("1.2 GHz must not read as 2.4 GHz")
     write_point(tmp_path, 0, 200, 1.2e9, 0.7)
     time, columns = tuning.read_table(tmp_path / tuning.point_name(0, 200), ("vdiff",))
-    frequency, _ = tuning.frequency_and_swing(time, columns["vdiff"])
+    frequency, _ = tuning.frequency_and_swing(time, columns["vdiff"], window=10e-9)
     assert frequency == pytest.approx(1.2e9, rel=2e-4)
 
 
@@ -114,6 +189,14 @@ def test_garbled_point_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
+    assert tuning.main([str(tmp_path)]) == 1
+
+
+def test_missing_bank_column_fails(tmp_path):
+    print("a point without a bank node")
+    write_plan(tmp_path, plan())
+    path = tmp_path / tuning.point_name(3, 800)
+    path.write_text(path.read_text().replace("bankn1", "other", 1))
     assert tuning.main([str(tmp_path)]) == 1
 
 

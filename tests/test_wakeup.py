@@ -13,18 +13,23 @@ def step(time, at, high=VDD):
     return np.where(time >= at, high, 0.0)
 
 
-def synthetic(ready_at=110e-9, grow_from=20e-9, frequency=2.4e9):
-    """en at 10 ns, tail settled at 12 ns, swing growing from grow_from with an 3 ns time constant to 0.8 V."""
+def synthetic(ready_at=110e-9, grow_from=20e-9, frequency=2.4e9, gates=(0.002, -0.001)):
+    """en at 10 ns, tail settled at 12 ns, swing growing from grow_from with an 3 ns time constant to 0.8 V.
+
+    The varactor gates sit at the given levels and carry the single-ended swing.
+    """
     time = np.arange(0, 300e-9, 5e-12)
     growth = np.where(time > grow_from, 1 - np.exp(-np.clip(time - grow_from, 0, None) / 3e-9), 0.0)
     vdiff = 0.8 * growth * np.sin(2 * np.pi * frequency * time)
     columns = {
+        "vgp": gates[0] + vdiff / 2,
+        "vgn": gates[1] - vdiff / 2,
         "vdiff": vdiff,
         "en": step(time, 10e-9),
         "ready": step(time, ready_at),
         "arm": step(time, 40e-9),
         "margin": 0.2 * growth - 0.05,
-        "tail": np.where(time >= 12e-9, 2.5e-3, 0.0),
+        "tail_sw": np.where(time >= 12e-9, 10e-3, 0.0),
     }
     return time, columns
 
@@ -38,23 +43,58 @@ def test_known_wakeup():
     assert found["ready_after_amplitude_ns"] == pytest.approx(83.1, abs=0.3)
     assert found["final_swing_v"] == pytest.approx(0.8, rel=0.01)
     assert found["final_mhz"] == pytest.approx(2400, rel=1e-3)
-    assert found["tail_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert found["tail_switch_mv"] == pytest.approx(10, rel=1e-3)
     assert found["tail_at_kick_pct"] == pytest.approx(100, abs=0.1)
     # first comparator decision 20 ns after det_arm, at 60 ns, 40 ns into the growth
     assert found["margin_first_sample_mv"] == pytest.approx(1e3 * (0.2 * (1 - np.exp(-40 / 3)) - 0.05), abs=1)
     assert found["margin_swing_mv"] == pytest.approx(found["margin_first_sample_mv"], abs=1)
 
 
+def test_kick_amplitude_reads_the_residue_before_the_kick():
+    time, columns = synthetic(grow_from=30e-9)
+    residue = 0.002 * np.clip(time / 20e-9, 0, 1) * np.sin(2 * np.pi * 2.4e9 * time)
+    columns["vdiff"] = np.where(time < 30e-9, residue, columns["vdiff"])
+    found = wakeup.figures(time, columns, VDD, kick_s=20e-9)
+    assert found["kick_amplitude_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_kick_amplitude_window_is_the_ns_before_the_kick():
+    time, columns = synthetic(grow_from=30e-9)
+    columns["vdiff"] = np.where((time > 18e-9) & (time < 18.1e-9), 0.005, columns["vdiff"])
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["kick_amplitude_mv"] == pytest.approx(0, abs=1e-6)
+    columns["vdiff"] = np.where((time > 19.5e-9) & (time < 19.6e-9), -0.005, columns["vdiff"])
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["kick_amplitude_mv"] == pytest.approx(5, abs=1e-6)
+
+
+@pytest.mark.parametrize("gates, expected", [((0.003, -0.007), -7), ((-0.007, 0.003), -7),
+                                             ((0.007, -0.003), 7), ((-0.003, 0.007), 7)])
+def test_gate_level_is_the_worse_gate_with_its_sign(gates, expected):
+    time, columns = synthetic(gates=gates)
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["gate_mv"] == pytest.approx(expected, abs=0.2)
+
+
+def test_gate_level_is_taken_at_ready():
+    time, columns = synthetic(gates=(0.004, 0.001))
+    columns["vgp"] = columns["vgp"] + np.where(time > 112e-9, 0.05, 0.0) + np.where(time < 90e-9, -0.05, 0.0)
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["gate_mv"] == pytest.approx(4, abs=0.2)
+
+
+def test_gate_level_needs_whole_cycles_before_ready(capsys):
+    time, columns = synthetic(ready_at=21e-9, grow_from=20e-9)
+    assert "gate_mv" not in wakeup.figures(time, columns, VDD, kick_s=20e-9)
+    assert "no gate level" in capsys.readouterr().err
+
+
 def test_tail_ripple_is_averaged():
     time, columns = synthetic()
-    columns["tail"] = columns["tail"] * (1 + 0.2 * np.sin(2 * np.pi * 4.8e9 * time))
+    columns["tail_sw"] = columns["tail_sw"] * (1 + 0.2 * np.sin(2 * np.pi * 4.8e9 * time))
     found = wakeup.figures(time, columns, VDD, kick_s=20.1e-9)
     assert found["tail_at_kick_pct"] == pytest.approx(100, abs=1)
 
 
 def test_tail_still_rising_at_the_kick():
     time, columns = synthetic()
-    columns["tail"] = 2.5e-3 * np.clip((time - 10e-9) / 20e-9, 0, 1)
+    columns["tail_sw"] = 10e-3 * np.clip((time - 10e-9) / 20e-9, 0, 1)
     assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["tail_at_kick_pct"] == pytest.approx(50, abs=0.5)
 
 
@@ -87,9 +127,20 @@ def test_dead_tank_fails():
 def test_main_missing_and_garbled(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert wakeup.main([str(tmp_path), "--kick-ns", "20"]) == 1
-    (tmp_path / "wakeup.txt").write_text("time vdiff en ready arm margin tail\n0 0 0 0 0 0 nan-ish\n")
+    (tmp_path / "wakeup.txt").write_text("time vdiff en ready arm margin tail_sw vgp vgn\n0 0 0 0 0 0 nan-ish 0 0\n")
     assert wakeup.main([str(tmp_path), "--kick-ns", "20"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_main_fails_without_the_gate_columns(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    time, columns = synthetic()
+    names = [name for name in wakeup.COLUMNS if name != "vgn"]
+    table = np.column_stack([time] + [columns[name] for name in names])
+    lines = [" ".join(["time"] + names)] + [" ".join(f"{v:.9e}" for v in row) for row in table]
+    (tmp_path / "wakeup.txt").write_text("\n".join(lines) + "\n")
+    assert wakeup.main([str(tmp_path), "--kick-ns", "20"]) == 1
+    assert "vgn" in capsys.readouterr().err
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):

@@ -12,17 +12,21 @@ module sequencer_tb;
   logic det = 1'b0;
   logic tail_en, buf_en, det_arm, div_run, ready;
 
-  sequencer #(.COUNT_CYCLES(COUNT_CYCLES)) dut (.*);
+  // Clock gate as in the macro: an and2 of the reference clock and en
+  wire clk_gated = clk & en;
+
+  sequencer #(.COUNT_CYCLES(COUNT_CYCLES)) dut (.en, .clk(clk_gated), .det, .tail_en, .buf_en, .det_arm,
+                                                .div_run, .ready);
 
   always #5 clk = ~clk;
 
-  // Reference model, a cycle count from enable
+  // Reference model, a count of gated clock edges from enable
   // phase: 0 idle, 1-2 synchronising, 3 arming, 4 waiting, 5 counting, 6 ready
   int phase = 0;
   int count = 0;
   logic seen = 1'b0;
 
-  always @(posedge clk or negedge en) begin
+  always @(posedge clk_gated or negedge en) begin
     if (!en) begin
       phase <= 0;
       count <= 0;
@@ -54,8 +58,10 @@ module sequencer_tb;
   int failures = 0;
   int unknown = 0;
   int checks = 0;
+  logic checking = 1'b0;
 
   task automatic check(string where);
+    if (!checking) return;
     checks++;
     if ((^{tail_en, buf_en, det_arm, div_run, ready}) === 1'bx) begin
       unknown++;
@@ -72,6 +78,10 @@ module sequencer_tb;
   always @(negedge clk) check("mid-cycle");
   always @(en) #0.1 check("after en");
 
+  // Enable times from a rising edge, 50 ps either side of both edges
+  real near_edge[4] = '{0.05, 4.95, 5.05, 9.95};
+  real offset;
+
   int unsigned state = SEED;
   function automatic int unsigned next_random();
     state = state * 1103515245 + 12345;
@@ -79,10 +89,53 @@ module sequencer_tb;
   endfunction
 
   initial begin
-    // Reset test: en falls from unknown before any clock edge
-    $timeformat(-9, 1, " ns", 0);
-    #0.5 en = 1'b0;
+    // Reset test: en unknown for two reference clock cycles, so that the gated clock carries
+    // unknown edges into every flop, then low without a clock edge
+    $timeformat(-9, 2, " ns", 0);
+    #21 en = 1'b0;
+    checking = 1'b1;
     #0.5 check("after reset");
+    #20;
+
+    // Enable in a high phase, where the clock gate passes an edge right behind en
+    @(posedge clk);
+    #2 en = 1'b1;
+    det = 1'b1;
+    #0.1 check("after enable in a high phase");
+    repeat (12) @(posedge clk);
+    #1 if (ready !== 1'b1) begin
+      failures++;
+      $display("sequencer_tb: ready low after a wake-up enabled in a high phase");
+    end
+    en = 1'b0;
+    #20;
+
+    // Enable 50 ps either side of each clock edge
+    foreach (near_edge[i]) begin
+      @(posedge clk);
+      #(near_edge[i]) en = 1'b1;
+      repeat (12) @(posedge clk);
+      #1 if (ready !== 1'b1) begin
+        failures++;
+        $display("sequencer_tb: ready low after enabling %0.2f ns after a rising edge", near_edge[i]);
+      end
+      en = 1'b0;
+      #20;
+    end
+
+    // en falls while the synchroniser releases the state flops, then rises again
+    @(posedge clk);
+    #1 en = 1'b1;
+    repeat (2) @(posedge clk);
+    #0.05 en = 1'b0;
+    #0.1 check("after en fell during release");
+    #3 en = 1'b1;
+    repeat (12) @(posedge clk);
+    #1 if (ready !== 1'b1) begin
+      failures++;
+      $display("sequencer_tb: ready low after an enable cut during release");
+    end
+    en = 1'b0;
     #20;
 
     // Normal wake-up with det high from arming
@@ -117,10 +170,14 @@ module sequencer_tb;
     en = 1'b0;
     #20;
 
-    // Random enables and detector levels
+    // Random enables at any phase of the clock, and random detector levels
+    // The draws stay clear of the clock edges by 50 ps, where the reference model and the
+    // sequencer would race in a zero-delay simulation.
     repeat (400) begin
       @(negedge clk);
-      #(1 + next_random() % 3);
+      offset = 0.05 + (next_random() % 991) / 100.0;
+      if (offset > 4.95 && offset < 5.05) offset = offset + 0.1;
+      #(offset);
       det = next_random() % 4 != 0;
       if (next_random() % 23 == 0) en = ~en;
       else if (!en && next_random() % 5 == 0) en = 1'b1;

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import (MeasureError, crossings, final_value, first_crossing, mean_over, read_table, running_mean,
-                       settle_time)
+from .waveform import (MeasureError, crossings, final_value, first_crossing, mean_over, print_figures, read_table,
+                       running_mean, settle_time)
 
 ROOT = Path(__file__).resolve().parents[2]
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -210,8 +210,7 @@ def main(argv=None):
     except (MeasureError, KeyError, ValueError, OSError) as error:
         print(f"buffer: error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

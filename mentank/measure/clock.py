@@ -9,7 +9,17 @@ import numpy as np
 
 from .waveform import MeasureError, crossings, first_crossing, read_table
 
-DEFAULT_FILES = ("clock_centre.txt", "clock_top.txt")
+# The clock bench runs code 0 at 0.2 V at every corner, and code 4 at 0.6 V first at the typical
+# supply only, where the centre frequency is specified.
+TYPICAL_VDD = 1.2
+CENTRE_FILE = "clock_centre.txt"
+TOP_FILE = "clock_top.txt"
+
+
+def default_files(vdd):
+    if abs(vdd - TYPICAL_VDD) < 1e-6:
+        return [CENTRE_FILE, TOP_FILE]
+    return [TOP_FILE]
 
 
 def output_edges(time, out, vdd, start):
@@ -63,7 +73,7 @@ def file_figures(path, vdd, start_s, out_column):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="divided clock figures from wrdata files")
     parser.add_argument("folder")
-    parser.add_argument("files", nargs="*", default=list(DEFAULT_FILES))
+    parser.add_argument("files", nargs="*", help="wrdata files; by default the clock bench's for the supply")
     parser.add_argument("--start-ns", type=float, help="window start; by default where ready rises")
     parser.add_argument("--out", default="clk_out", help="column of the divided output")
     parser.add_argument("--vdd", type=float, help="supply; by default SIGNOFF_VDD")
@@ -71,14 +81,16 @@ def main(argv=None):
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         start = None if args.start_ns is None else args.start_ns * 1e-9
+        names = args.files or default_files(vdd)
         found = []
-        for name in args.files:
+        for name in names:
             print(f"clock: reading {name}", file=sys.stderr)
             found.append(file_figures(Path(args.folder) / name, vdd, start, args.out))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"clock: error: {error}", file=sys.stderr)
         return 1
-    print(f"out_mhz = {found[0][0] / 1e6:.6g}")
+    frequency_name = "top_mhz" if names == [TOP_FILE] and not args.files else "out_mhz"
+    print(f"{frequency_name} = {found[0][0] / 1e6:.6g}")
     print(f"divide_error_pct = {max(error for _, error in found):.6g}")
     return 0
 

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from .waveform import MeasureError, final_value, first_crossing, read_table, running_mean, settle_time
+from .waveform import MeasureError, final_value, first_crossing, print_figures, read_table, running_mean, settle_time
 
 FINAL_WINDOW_S = 10e-9
 TAIL_BAND = 0.05
@@ -26,23 +26,28 @@ def enable_figures(time, columns, vdd, kick_s):
         raise MeasureError("the final mirror gate voltage is not positive")
     t_gate = settle_time(time[after], columns["gate"][after], final_gate, TAIL_BAND)
 
-    # Average the tail current over a few cycles, because it carries the oscillation's even harmonics
-    # Each mean is placed at the centre of its window
-    ends, tail = running_mean(time, columns["tail"], AVERAGE_S, AVERAGE_POINTS)
+    # Follow the tail current by the voltage across its series switch, which sits deep in triode
+    # The extracted core renumbers its devices, so no device current can be probed. The
+    # voltage is averaged over a few cycles, because it carries the oscillation's even harmonics,
+    # and each mean is placed at the centre of its window.
+    ends, tail = running_mean(time, columns["tail_sw"], AVERAGE_S, AVERAGE_POINTS)
     grid = ends - (AVERAGE_POINTS - 1) * AVERAGE_S / AVERAGE_POINTS / 2
     after = grid >= t_en
     final_tail = final_value(grid[after], tail[after], FINAL_WINDOW_S)
     if final_tail <= 0:
-        raise MeasureError("the final tail current is not positive")
+        raise MeasureError("the final tail switch voltage is not positive")
     t_settle = settle_time(grid[after], tail[after], final_tail, TAIL_BAND)
     before_kick = grid[after] <= kick_s
     if not before_kick.any():
         raise MeasureError("no averaged tail current before the kick")
+
+    # Take the tail current from the core's own ground current
     return {
         "gate_settle_ns": (t_gate - t_en) * 1e9,
         "tail_settle_ns": (t_settle - t_en) * 1e9,
         "tail_at_kick_pct": 100 * tail[after][before_kick][-1] / final_tail,
-        "tail_ma": final_tail * 1e3,
+        "tail_ma": final_value(time, columns["sink"], FINAL_WINDOW_S) * 1e3,
+        "tail_switch_mv": final_tail * 1e3,
         "active_supply_ma": final_value(time, columns["supply"], FINAL_WINDOW_S) * 1e3,
     }
 
@@ -64,14 +69,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        time, columns = read_table(Path(args.folder) / "core_enable.txt", ("tail_en", "gate", "tail", "supply"))
+        time, columns = read_table(Path(args.folder) / "core_enable.txt", ("tail_en", "gate", "tail_sw", "supply", "sink"))
         found = enable_figures(time, columns, vdd, args.kick_ns * 1e-9)
         found["off_ua"] = off_current(args.folder) * 1e6
     except (MeasureError, KeyError, ValueError) as error:
         print(f"core: error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, crossings, mean_over, read_table
+from .waveform import MeasureError, crossings, mean_over, print_figures, read_table
 
-COLUMNS = ("v(clk)", "v(arm)", "v(det)", "margin", "supply", "supply_cmp", "v(swing)", "v(cm)")
+COLUMNS = ("v(clk)", "v(arm)", "v(det)", "margin", "supply", "supply_cmp", "v(swing)", "v(cm)", "v(vref)")
 LATCH_NODES = ("v(xcmp.set_b)", "v(xcmp.reset_b)", "v(xcmp.mid_p)", "v(xcmp.mid_n)", "v(xcmp.set_b_out)",
                "v(xcmp.reset_b_out)", "v(det)", "v(xcmp.det_b)", "v(xcmp.clk_latch)",
                "v(xcmp.clk_first)", "v(xcmp.clk_enable)")
@@ -19,6 +19,12 @@ FIRE_SWING_V = 0.40
 SWING_TOLERANCE_V = 0.005
 SETTLE_S = 30e-9
 OFF_SETTLE_S = 30e-9
+# Threshold windows step the swing in plateaus. Each plateau's margin is averaged over its last
+# clock period, so that the comparator's kickback counts once.
+STEP_SPAN_V = 0.1
+PLATEAU_S = 15e-9
+PLATEAU_MEAN_S = 10e-9
+VREF_STEP_V = 1e-3
 
 
 def windows(time, level):
@@ -70,6 +76,51 @@ def off_windows(time, columns, vdd):
     return found
 
 
+def plateaus(time, level):
+    """(start, stop, level) of every stretch of at least PLATEAU_S where level stays put."""
+    rounded = np.round(level, 4)
+    edges = np.flatnonzero(np.diff(rounded) != 0) + 1
+    bounds = np.concatenate(([0], edges, [len(level)]))
+    found = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        if time[stop - 1] - time[start] >= PLATEAU_S:
+            found.append((time[start], time[stop - 1], float(rounded[start])))
+    return found
+
+
+class ThresholdOutOfRange(MeasureError):
+    pass
+
+
+def step_threshold(time, columns, start, stop):
+    """Swing at which the margin crosses zero upwards, between the plateaus of one stepped window."""
+    points = []
+    for begin, end, swing in plateaus(time[(time >= start) & (time <= stop)],
+                                      columns["v(swing)"][(time >= start) & (time <= stop)]):
+        points.append((swing, mean_over(time, columns["margin"], end - PLATEAU_MEAN_S, end)))
+    points.sort()
+    for (swing_low, margin_low), (swing_high, margin_high) in zip(points[:-1], points[1:]):
+        if margin_low <= 0 < margin_high:
+            return swing_low + (swing_high - swing_low) * -margin_low / (margin_high - margin_low)
+    raise ThresholdOutOfRange(f"the margin does not cross zero between {start:g} and {stop:g} s")
+
+
+def threshold_slope(time, columns, vdd):
+    """Threshold at the lowest and highest vref of the stepped windows, and their slope."""
+    found = []
+    for start, stop in windows(time, columns["v(arm)"] / vdd):
+        span = part(time, columns["v(swing)"], start, stop)
+        if span.max() - span.min() < STEP_SPAN_V:
+            continue
+        vref = mean_over(time, columns["v(vref)"], start, stop)
+        found.append((vref, step_threshold(time, columns, start, stop)))
+    found.sort()
+    if len(found) < 2 or found[-1][0] - found[0][0] < VREF_STEP_V:
+        raise MeasureError("fewer than two stepped windows at different vref")
+    (vref_low, low), (vref_high, high) = found[0], found[-1]
+    return low, high, (high - low) / (vref_high - vref_low)
+
+
 def figures(time, columns, vdd):
     det = columns["v(det)"]
 
@@ -107,8 +158,20 @@ def figures(time, columns, vdd):
             node = part(time, columns[name], start, stop)
             worst_node = max(worst_node, float(np.max(np.minimum(np.abs(node), np.abs(vdd - node)))))
 
+    # Threshold against vref
+    # A threshold outside the stepped swings leaves the three threshold figures out, which carry
+    # no row, while the margins are still judged.
+    try:
+        threshold_low, threshold_high, slope = threshold_slope(time, columns, vdd)
+    except ThresholdOutOfRange as error:
+        print(f"detector: no threshold: {error}", file=sys.stderr)
+        threshold_low = threshold_high = slope = None
+
     return {
         "detector": {
+            "threshold_low_vref_mv": None if threshold_low is None else 1e3 * threshold_low,
+            "threshold_high_vref_mv": None if threshold_high is None else 1e3 * threshold_high,
+            "threshold_slope": slope,
             "idle_margin_mv": 1e3 * idle_margin,
             "swing_margin_mv": 1e3 * swing_margin,
             "det_high_ns": None if None in delays else 1e9 * max(delays),
@@ -125,7 +188,8 @@ def figures(time, columns, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="detector and comparator figures from the detector bench")
     parser.add_argument("folder")
-    parser.add_argument("--part", choices=("detector", "comparator"), default="detector")
+    parser.add_argument("--part", choices=("detector", "comparator", "all"), default="all",
+                        help="figures to print; all prints the comparator's off current as comparator_off_ua")
     parser.add_argument("--file", default="detector.txt")
     args = parser.parse_args(argv)
     try:
@@ -136,9 +200,12 @@ def main(argv=None):
     except (MeasureError, KeyError, ValueError) as error:
         print(f"detector: error: {error}", file=sys.stderr)
         return 1
-    for name, value in found[args.part].items():
-        if value is not None:
-            print(f"{name} = {value:.6g}")
+    if args.part == "all":
+        chosen = found["detector"] | {f"comparator_{name}" if name == "off_ua" else name: value
+                                      for name, value in found["comparator"].items()}
+    else:
+        chosen = found[args.part]
+    print_figures({name: value for name, value in chosen.items() if value is not None})
     return 0
 
 

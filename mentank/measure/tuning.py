@@ -6,11 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, crossings, envelope, read_table
+from .waveform import MeasureError, crossings, envelope, print_figures, read_table
 
 CODES = range(8)
-TUNE_MV = (200, 600, 1000)
-WINDOW_S = 10e-9
+TUNE_MV = (200, 400, 600, 800, 1000)
+BITS = range(3)
+WINDOW_S = 5e-9
 MIN_CYCLES = 8
 MIN_SWING_V = 0.01
 DECAY_RATIO = 0.8
@@ -40,6 +41,33 @@ def frequency_and_swing(time, vdiff, window=WINDOW_S):
     return float(frequency), float(peaks.min())
 
 
+def bank_columns():
+    return ["bias"] + [f"{node}{bit}" for bit in BITS for node in ("bit", "bankp", "bankn")]
+
+
+def bank_stress(time, columns, window=WINDOW_S):
+    """Largest gate-to-drain or gate-to-source magnitude of any bank switch or pull device over the last window.
+
+    Each bit's switch runs from bankp to bankn, its pull-downs from a bank node to vss and its
+    pull-ups from a bank node to the off-state bias, and all of them take bit on the gate."""
+    keep = time >= time[-1] - window
+    worst = 0.0
+    for bit in BITS:
+        gate = columns[f"bit{bit}"][keep]
+        terminals = [columns[f"bankp{bit}"][keep], columns[f"bankn{bit}"][keep],
+                     np.zeros_like(gate), columns["bias"][keep]]
+        for terminal in terminals:
+            worst = max(worst, float(np.max(np.abs(gate - terminal))))
+    return worst
+
+
+def largest_rise(frequencies):
+    """Largest rise of frequency from one tuning point to the next; negative when every step falls."""
+    if len(frequencies) < 2:
+        raise MeasureError("fewer than two tuning points")
+    return float(np.max(np.diff(frequencies)))
+
+
 def smallest_overlap(ranges):
     """Smallest overlap of adjacent codes' (low, high) ranges; negative for a gap."""
     if len(ranges) < 2:
@@ -52,27 +80,33 @@ def smallest_overlap(ranges):
 
 def figures(folder, window=WINDOW_S):
     folder = Path(folder)
-    ranges, swings, found = [], [], {}
+    ranges, swings, rises, stresses, found = [], [], [], [], {}
+    span_v = (TUNE_MV[-1] - TUNE_MV[0]) / 1e3
     for code in CODES:
         frequencies = []
         for millivolt in TUNE_MV:
             path = folder / point_name(code, millivolt)
-            time, columns = read_table(path, ("vdiff",))
+            time, columns = read_table(path, ["vdiff"] + bank_columns())
             try:
                 frequency, swing = frequency_and_swing(time, columns["vdiff"], window)
             except MeasureError as error:
                 raise MeasureError(f"{path.name}: {error}") from None
             frequencies.append(frequency)
             swings.append(swing)
+            stresses.append(bank_stress(time, columns, window))
         low, high = min(frequencies), max(frequencies)
         ranges.append((low, high))
+        rises.append(largest_rise(frequencies))
         found[f"code{code}_low_mhz"] = low / 1e6
         found[f"code{code}_high_mhz"] = high / 1e6
+        found[f"code{code}_gain_mhz_per_v"] = (frequencies[0] - frequencies[-1]) / span_v / 1e6
 
     found["lowest_mhz"] = min(low for low, _ in ranges) / 1e6
     found["highest_mhz"] = max(high for _, high in ranges) / 1e6
     found["overlap_mhz"] = smallest_overlap(ranges) / 1e6
     found["swing_v"] = float(np.min(swings))
+    found["reverse_mhz"] = max(rises) / 1e6
+    found["bank_stress_v"] = max(stresses)
     return found
 
 
@@ -86,8 +120,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"tuning: error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -5,19 +5,48 @@ import os
 import sys
 from pathlib import Path
 
-from .waveform import (MeasureError, cycle_frequency, envelope, final_value, first_crossing, mean_over,
-                       read_table, settle_time, value_at)
+import numpy as np
 
-COLUMNS = ("vdiff", "en", "ready", "arm", "margin", "tail")
+from .waveform import (MeasureError, crossings, cycle_frequency, envelope, final_value, first_crossing,
+                       mean_over, print_figures, read_table, settle_time, value_at)
+
+COLUMNS = ("vdiff", "en", "ready", "arm", "margin", "tail_sw", "vgp", "vgn")
 FINAL_WINDOW_S = 20e-9
 AMPLITUDE_BAND = 0.10
 FREQUENCY_BAND = 0.01
 SWING_SHARE = 0.90
-# The tail current carries a ripple at twice the tank frequency, so it is averaged over 1 ns.
+# The tail current is followed by the voltage across its series switch, which sits deep in triode,
+# because the extracted core renumbers its devices. It carries a ripple at twice the tank
+# frequency, so it is averaged over 1 ns.
 TAIL_WINDOW_S = 1e-9
 # The comparator decides first about 20 ns after det_arm rises; until then both detector
 # outputs leave their reset together and the margin reads about zero.
 FIRST_SAMPLE_S = 20e-9
+KICK_WINDOW_S = 1e-9
+# The varactor gates carry the tank swing through their MIMs, so their level is averaged over
+# whole tank cycles, between rising zero crossings of vdiff, ending at ready.
+GATE_CYCLES = 8
+
+
+def kick_amplitude(time, vdiff, kick_s):
+    """Largest |vdiff| over the window just before the kick."""
+    if kick_s - KICK_WINDOW_S < time[0] or kick_s > time[-1]:
+        raise MeasureError(f"the window before the kick at {kick_s:g} s lies outside the run")
+    grid = np.linspace(kick_s - KICK_WINDOW_S, kick_s, 201)
+    inside = time[(time > grid[0]) & (time < grid[-1])]
+    points = np.concatenate((grid, inside))
+    return float(np.max(np.abs(np.interp(points, time, vdiff))))
+
+
+def gate_level(time, columns, t_ready):
+    """Mean of each varactor gate over whole cycles up to ready; the larger in magnitude, sign kept."""
+    edges = crossings(time, columns["vdiff"], 0.0, rising=True)
+    edges = edges[edges <= t_ready]
+    if len(edges) < GATE_CYCLES + 1:
+        raise MeasureError(f"fewer than {GATE_CYCLES} tank cycles before ready")
+    start, stop = edges[-GATE_CYCLES - 1], edges[-1]
+    levels = [mean_over(time, columns[gate], start, stop) for gate in ("vgp", "vgn")]
+    return max(levels, key=abs)
 
 
 def figures(time, columns, vdd, kick_s):
@@ -44,14 +73,24 @@ def figures(time, columns, vdd, kick_s):
     t_swing = max(reached[0], t_sample)
 
     # Tail current at the kick, against its final value
-    final_tail = final_value(time, columns["tail"], FINAL_WINDOW_S)
+    final_tail = final_value(time, columns["tail_sw"], FINAL_WINDOW_S)
     if final_tail <= 0:
-        raise MeasureError("the final tail current is not positive")
+        raise MeasureError("the final tail switch voltage is not positive")
     kick_start, kick_stop = kick_s - TAIL_WINDOW_S / 2, kick_s + TAIL_WINDOW_S / 2
     if kick_start < time[0] or kick_stop > time[-1]:
         raise MeasureError(f"the window around the kick at {kick_s:g} s lies outside the run")
-    tail_at_kick = mean_over(time, columns["tail"], kick_start, kick_stop)
-    return {
+    tail_at_kick = mean_over(time, columns["tail_sw"], kick_start, kick_stop)
+
+    # Varactor gate level at ready
+    # A ready that comes before the tank swings leaves no cycles to average. gate_mv is then
+    # left out, so its row fails for want of a figure, while the timing figures still print.
+    try:
+        gate = {"gate_mv": 1e3 * gate_level(time, columns, t_ready)}
+    except MeasureError as error:
+        print(f"wakeup: no gate level: {error}", file=sys.stderr)
+        gate = {}
+    return gate | {
+        "kick_amplitude_mv": 1e3 * kick_amplitude(time, columns["vdiff"], kick_s),
         "ready_ns": (t_ready - t_en) * 1e9,
         "ready_after_amplitude_ns": (t_ready - t_amplitude) * 1e9,
         "ready_after_frequency_ns": (t_ready - t_frequency) * 1e9,
@@ -59,7 +98,7 @@ def figures(time, columns, vdd, kick_s):
         "frequency_settled_ns": (t_frequency - t_en) * 1e9,
         "final_swing_v": final_swing,
         "final_mhz": final_frequency / 1e6,
-        "tail_ma": final_tail * 1e3,
+        "tail_switch_mv": final_tail * 1e3,
         "tail_at_kick_pct": 100 * tail_at_kick / final_tail,
         "margin_first_sample_mv": 1e3 * value_at(time, columns["margin"], t_sample),
         "margin_swing_mv": 1e3 * value_at(time, columns["margin"], t_swing),
@@ -79,8 +118,7 @@ def main(argv=None):
     except (MeasureError, KeyError, ValueError) as error:
         print(f"wakeup: error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -121,3 +121,9 @@ def running_mean(time, value, window, points=50):
     sums = np.concatenate([[0.0], np.cumsum(np.interp(grid, time, value))])
     mean = (sums[points:] - sums[:-points]) / points
     return grid[points - 1:len(mean) + points - 1], mean
+
+
+def print_figures(found):
+    """Print each figure as name = value, the form that the sign-off reads."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
