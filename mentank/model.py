@@ -3,27 +3,38 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline, RegularGridInterpolator
+from scipy.optimize import fsolve
 
-from .measure.waveform import MeasureError, envelope, final_value, read_table
+from .measure.waveform import MeasureError, envelope, final_value, print_figures, read_table
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
+PLOT_OFFSETS_HZ = (1e4, 1e7)
 SWING_SHARE = 0.9
 KICK_CHARGE_S = 1e-9
 KICK_AMPS = 10e-6
 KICK_EDGE_S = 50e-12
 KICK_S = 1e-9
-RUN_S = 80e-9
+RUN_S = 30e-9
 FINAL_WINDOW_S = 10e-9
 SETTLED_SHARE = 0.02
 SENSE_OHM = 1.0
 MAX_STEP_S = 10e-12
+DIFFERENTIAL_V = (0.0, 1.4, 0.05)
+CENTRE_V = (0.3, 1.2, 0.05)
+TAIL_V = (0.0, 0.65, 0.05)
+TUNE_V = 0.6
+TUNE_STEP_V = 0.05
 ROOT = Path(__file__).resolve().parents[1]
+STDCELL = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+LOAD_CELLS = ("buffer", "detector")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -31,7 +42,7 @@ class ModelError(RuntimeError):
     pass
 
 
-# Growth and phase-noise equations
+# Tank and envelope equations
 
 def tank_mode(freq, y_total):
     """Resonance, effective capacitance and net conductance of a differential admittance."""
@@ -64,41 +75,121 @@ def kick_amplitude(frequency, capacitance, sigma, amps=KICK_AMPS, width=KICK_CHA
     return abs(spectrum) / 2 / capacitance
 
 
-def describing_conductance(amplitude, small_signal, limit_current):
-    """Fundamental conductance of a cross-coupled pair that is linear (Gm) up to its current limit I."""
-    ratio = limit_current / (small_signal * amplitude)
-    if ratio >= 1:
-        return small_signal
-    return 2 * small_signal / np.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio ** 2))
+def describing_conductance(volts, amps, amplitude, points=256):
+    """Fundamental conductance I1 / A of a static current-voltage curve driven by A cos(theta).
+
+    amps is the current that the circuit delivers out of the positive node, so a negative
+    resistance gives a positive conductance. The curve is read through a cubic spline, so that
+    the small-amplitude limit is the curve's slope and not a chord."""
+    if amplitude <= 0 or amplitude > min(-volts[0], volts[-1]):
+        raise ModelError(f"amplitude {amplitude:.3g} V lies outside the sweep")
+    theta = (np.arange(points) + 0.5) * 2 * np.pi / points
+    current = CubicSpline(volts, amps)(amplitude * np.cos(theta))
+    return 2 * float(np.mean(current * np.cos(theta))) / amplitude
 
 
-def limit_current(small_signal, loss, final):
-    """Pair current limit that balances the tank loss at the final amplitude."""
-    low, high = 1e-6, 1.0
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        if describing_conductance(final, small_signal, middle) > loss:
-            high = middle
-        else:
-            low = middle
-    return math.sqrt(low * high)
+class BiasGrid:
+    """DC sweeps of the core against differential voltage, tank centre and tail voltage.
+
+    Within a cycle the tank centre and the tail are held by their capacitance, so their levels
+    are taken as constant. Over many cycles they settle where the mean current into each is
+    zero, and that balance sets them at every amplitude. The currents bend sharply with the tail
+    and centre levels, so they are read between grid points by cubic interpolation. The sweeps cover zero and positive
+    differential voltages; the core is symmetric, so the differential current is odd in it and
+    the centre and tail currents are even."""
+
+    def __init__(self, differential, centre, tail, currents, points=64):
+        self.differential = np.concatenate([-differential[:0:-1], differential])
+        self.centre = centre
+        self.tail = tail
+        self.theta = (np.arange(points) + 0.5) * 2 * np.pi / points
+        mirrored = {}
+        for name, sign in (("differential", -1), ("centre", 1), ("tail", 1)):
+            values = currents[name]
+            mirrored[name] = np.concatenate([sign * values[:, :, :0:-1], values], axis=2)
+        self.mirrored = mirrored
+        self.splines = {name: CubicSpline(self.differential, values, axis=2) for name, values in mirrored.items()}
+
+    def top(self):
+        return self.differential[-1]
+
+    def balance(self, amplitude, guess):
+        """Tail and centre levels at which neither node gains charge over a cycle."""
+        drive = amplitude * np.cos(self.theta)
+        means = {name: RegularGridInterpolator((self.tail, self.centre), self.splines[name](drive).mean(axis=2),
+                                               method="cubic")
+                 for name in ("tail", "centre")}
+
+        def residual(levels):
+            if not (self.tail[0] <= levels[0] <= self.tail[-1] and self.centre[0] <= levels[1] <= self.centre[-1]):
+                return [1.0, 1.0]
+            return [float(means["tail"](levels)[0]) * 1e3, float(means["centre"](levels)[0]) * 1e3]
+
+        levels, _, done, _ = fsolve(residual, guess, full_output=True)
+        if done != 1 or max(abs(value) for value in residual(levels)) > 1e-6:
+            raise ModelError(f"no balanced tail and centre level at {amplitude:.3g} V within the sweep")
+        return levels
+
+    def gain(self, amplitude, levels):
+        """Describing conductance of the pairs at one amplitude and one tail and centre level."""
+        curve = RegularGridInterpolator((self.tail, self.centre), self.mirrored["differential"], method="cubic")(levels)[0]
+        return describing_conductance(self.differential, curve, amplitude)
+
+    def table(self, amplitudes, guess, floor=0.0):
+        """Describing conductance and the balanced levels at each amplitude, smallest first.
+
+        The table ends one amplitude after the conductance has fallen below floor."""
+        gains, levels = [], []
+        for amplitude in amplitudes:
+            guess = self.balance(amplitude, guess)
+            gains.append(self.gain(amplitude, guess))
+            levels.append(guess)
+            if len(gains) > 1 and gains[-2] < floor:
+                break
+        return np.array(amplitudes[:len(gains)]), np.array(gains), np.array(levels)
 
 
-def startup_time(small_signal, loss, capacitance, start, final, share=SWING_SHARE, step=1e-12):
-    """Time for the envelope, dA/dt = (G(A) - G_loss) A / 2C, to grow from start to share x final."""
-    if small_signal <= loss:
-        raise ModelError("the core does not overcome the tank loss")
-    if not 0 < start < share * final:
+def amplitude_grid(top, smallest=1e-3, points=160):
+    return np.concatenate([[smallest], np.linspace(top / points, top * (1 - 1 / points), points - 1)])
+
+
+def static_table(volts, amps, amplitudes):
+    """Describing conductance of one static curve at each amplitude."""
+    return np.array([describing_conductance(volts, amps, amplitude) for amplitude in amplitudes])
+
+
+def final_amplitude(amplitudes, gains, loss):
+    """Amplitude where the describing conductance falls to the loss, G_m(A) = G_loss."""
+    excess = gains - loss
+    if excess[0] <= 0:
+        raise ModelError("the pairs do not overcome the loss at small amplitude")
+    falls = np.where((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+    if not len(falls):
+        raise ModelError(f"the pairs still overcome the loss at {amplitudes[-1]:.3g} V, the end of the sweep")
+    i = falls[0]
+    return float(amplitudes[i] + excess[i] * (amplitudes[i + 1] - amplitudes[i]) / (excess[i] - excess[i + 1]))
+
+
+def envelope_time(amplitudes, gains, loss, capacitance, start, stop, points=4000):
+    """Time for dA/dt = (G_m(A) - G_loss) A / 2C to carry the envelope from start to stop.
+
+    Integrated in ln A, where dt = 2C d(ln A) / (G_m(A) - G_loss). Below the table's smallest
+    amplitude G_m is its small-signal value."""
+    if not 0 < start < stop:
+        raise ModelError("the starting amplitude is not below the target")
+    logs = np.linspace(math.log(start), math.log(stop), points)
+    excess = np.interp(np.exp(logs), amplitudes, gains) - loss
+    if np.any(excess <= 0):
+        raise ModelError("the envelope stops growing before its target")
+    return float(np.trapezoid(2 * capacitance / excess, logs))
+
+
+def startup(amplitudes, gains, loss, capacitance, start, share=SWING_SHARE):
+    """Final amplitude and the time from start to share of it."""
+    final = final_amplitude(amplitudes, gains, loss)
+    if start >= share * final:
         raise ModelError("the starting amplitude is not below the final one")
-    current = limit_current(small_signal, loss, final)
-    amplitude, time = start, 0.0
-    while amplitude < share * final:
-        rate = (describing_conductance(amplitude, small_signal, current) - loss) / (2 * capacitance)
-        amplitude *= math.exp(rate * step)
-        time += step
-        if time > 1e-6:
-            raise ModelError("the envelope does not reach its final value")
-    return time
+    return final, envelope_time(amplitudes, gains, loss, capacitance, start, share * final)
 
 
 def phase_noise_dbc(noise_density, capacitance, amplitude, offset=OFFSET_HZ):
@@ -106,77 +197,272 @@ def phase_noise_dbc(noise_density, capacitance, amplitude, offset=OFFSET_HZ):
     return 10 * math.log10(noise_density / (4 * capacitance ** 2 * (2 * np.pi * offset) ** 2 * amplitude ** 2))
 
 
+def fm_noise_dbc(gain, gate_density, offset):
+    """Phase noise of a gate noise S_v (V^2/Hz) through a tuning gain K (Hz/V): K^2 S_v / (2 df^2)."""
+    return 10 * math.log10(gain ** 2 * gate_density / (2 * offset ** 2))
+
+
+def power_sum_dbc(*levels):
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+# Noise contributors
+
+def core_devices(netlist_text):
+    """Group of each device of the core subcircuit, by its model and the nets it touches."""
+    tank, gates = {"tankp", "tankn"}, {"vgp", "vgn"}
+    devices, resistors = {}, []
+    inside = False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "osc_core"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].lower().startswith("x"):
+            continue
+        name = words[0].lower()
+        model = next((word.lower() for word in words[1:] if word.lower().startswith(("sg13_lv", "rhigh", "rppd", "cap_"))), "")
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source = (word.lower() for word in words[1:4])
+            if gate in tank:
+                devices[name] = "nMOS pair" if model == "sg13_lv_nmos" else "pMOS pair"
+            elif gate in gates:
+                devices[name] = "varactors"
+            elif {drain, source} & {"tail", "tail_sw", "bias", "ref_sw"}:
+                devices[name] = "tail and mirror"
+            elif any(node.startswith("bank") for node in (drain, source)):
+                devices[name] = "bank"
+            else:
+                devices[name] = "core control"
+        elif model in ("rhigh", "rppd"):
+            resistors.append((name, words[1].lower(), words[2].lower()))
+
+    # Follow resistor chains away from the supplies to find the gate bias resistors
+    joined = {}
+    for name, first, second in resistors:
+        joined.setdefault(first, set()).add(second)
+        joined.setdefault(second, set()).add(first)
+    reached, todo = set(gates), list(gates)
+    while todo:
+        node = todo.pop()
+        for other in joined.get(node, ()):
+            if other not in reached and other not in ("vss", "vdd"):
+                reached.add(other)
+                todo.append(other)
+    for name, first, second in resistors:
+        devices[name] = "gate resistors" if {first, second} & reached else "core resistors"
+    return devices
+
+
+def contributor_group(vector, devices):
+    """Group of one ngspice noise vector, such as n.xdut.x14.nsg13_lv_pmos."""
+    path = vector.split(".")[1:-1]
+    if len(path) >= 2 and path[0] == "xdut":
+        return devices.get(path[1], "core other")
+    if path and path[0].startswith("xload"):
+        return "buffer, divider and detector"
+    return "bench"
+
+
+def read_noise_summary(path):
+    """Per-device noise densities (V/rtHz) and the total from a print of an ngspice noise1 plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    total, parts = None, {}
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\s*onoise_(\S+)\s*=\s*(\S+)\s*$", line)
+        if not found:
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise ModelError(f"{path}: unreadable number in '{line.strip()}'") from None
+        if not math.isfinite(value) or value < 0:
+            raise ModelError(f"{path}: '{line.strip()}' is not a noise density")
+        name = found.group(1)
+        if name == "spectrum":
+            total = value
+        elif not re.search(r"_lv_[np]mos_", name):
+            parts[name] = value
+    if total is None or not parts:
+        raise ModelError(f"{path}: no total or no device densities")
+    if abs(sum(value ** 2 for value in parts.values()) / total ** 2 - 1) > 0.01:
+        raise ModelError(f"{path}: the device densities do not add up to the total")
+    return total, parts
+
+
+def contributors(parts, devices, extra):
+    """Noise current of each group (A^2/Hz), largest first; extra adds groups found elsewhere."""
+    groups = dict(extra)
+    for name, value in parts.items():
+        group = contributor_group(name, devices)
+        groups[group] = groups.get(group, 0.0) + (value / SENSE_OHM) ** 2
+    return sorted(groups.items(), key=lambda item: -item[1])
+
+
 # Decks
 
-def common_lines(header, netlist, vdd, tail_en="tail_en_src"):
+def load_cells(folder):
+    """The buffer and detector schematics as subcircuits, in one file of the run folder."""
+    lines = []
+    for cell in LOAD_CELLS:
+        source = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not source.is_file():
+            raise ModelError(f"{source} is missing; run make all")
+        for line in source.read_text().splitlines():
+            if line.startswith("**.subckt") or line.startswith("**.ends"):
+                lines.append(line[2:])
+            elif line.strip().lower() != ".end":
+                lines.append(line)
+    path = Path(folder) / "loads.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def common_lines(header, netlist, loads, vdd, noise_input=False):
+    kit = Path(os.environ["PDK_ROOT"]) / STDCELL
     return [
         "* mentank model",
         f".include {header}",
         f".include {netlist}",
+        f".include {loads}",
+        f".include {kit}",
         f".include {ROOT / 'benches' / 'stimulus.inc'}",
         f".include {ROOT / 'build' / 'coil' / 'coil.spice'}",
         f"Vdd vdd 0 {vdd}",
         f"Vbench vbench 0 {vdd}",
         "xbias ibias vbench bench_ibias",
-        f"xen tail_en {tail_en} bench_drive",
+        f"Ven tail_en_src 0 dc {vdd}" + (" ac 1" if noise_input else ""),
+        "xen tail_en tail_en_src bench_drive",
         "Vtrim0 trim0 0 0",
         "Vtrim1 trim1 0 0",
         f"Vtrim2 trim2 0 {vdd}",
-        "Vtune tune_src 0 0.6",
-        "Rtune tune_src vtune 1k",
-        "xdut vdd 0 tankp tankn ibias tail_en trim0 trim1 trim2 vtune osc_core",
+        f"Vtune tune_src 0 {TUNE_V}",
+        # The bench's tuning source is no part of the product, so its resistor is kept quiet
+        "Rtune tune_src vtune 1k noisy=0",
+        # Hold div_run high, as after ready, so the varactor gates rest on their resistors
+        f"Vdiv div_run_src 0 {vdd}",
+        "xdiv div_run div_run_src bench_drive",
+        "xdut vdd 0 coil_p coil_n ibias tail_en trim0 trim1 trim2 vtune div_run osc_core",
+        f".include {ROOT / 'benches' / 'tank_loads.inc'}",
     ]
 
 
-def ac_deck(header, netlist, vdd):
-    return common_lines(header, netlist, vdd) + [
-        f"Ven tail_en_src 0 {vdd}",
-        "xcoil tankp tankn 0 coil",
-        "Iac tankn tankp dc 0 ac 1",
+def ac_deck(header, netlist, loads, vdd):
+    return common_lines(header, netlist, loads, vdd) + [
+        "xcoil coil_p coil_n 0 coil",
+        # Keep the kick network on the tank, as in the transient, with its pulse out of reach
+        "xkick coil_p coil_n bench_kick kick_at=1",
+        "Iac coil_n coil_p dc 0 ac 1",
         "xcoil_alone cp cn 0 coil",
         "Rcp cp 0 1e12",
         "Rcn cn 0 1e12",
         "Iac_coil cn cp dc 0 ac 1",
         ".control",
         "set num_threads=1",
+        "op",
+        "let centre = (v(coil_p) + v(coil_n)) / 2",
+        "let tail = v(xdut.tail)",
+        "print centre tail > model_op.txt",
         "ac lin 2001 1.5e9 3.5e9",
-        "let ztotal = v(tankp) - v(tankn)",
+        "let ztotal = v(coil_p) - v(coil_n)",
         "let zcoil = v(cp) - v(cn)",
         "wrdata model_ac.txt ztotal zcoil",
+        # Step vtune either side for the tuning gain
+        f"alter vtune dc = {TUNE_V - TUNE_STEP_V}",
+        "ac lin 2001 1.5e9 3.5e9",
+        "let zlow = v(coil_p) - v(coil_n)",
+        f"alter vtune dc = {TUNE_V + TUNE_STEP_V}",
+        "ac lin 2001 1.5e9 3.5e9",
+        "let zhigh = v(coil_p) - v(coil_n)",
+        "wrdata model_tune.txt ac2.zlow zhigh",
         ".endc",
         ".end",
     ]
 
 
-def noise_deck(header, netlist, vdd):
-    return common_lines(header, netlist, vdd) + [
-        f"Ven tail_en_src 0 {vdd} ac 1",
-        f"Rsense tankp tankn {SENSE_OHM} noisy=0",
+def steps(span):
+    start, stop, step = span
+    return [round(start + k * step, 6) for k in range(round((stop - start) / step) + 1)]
+
+
+def dc_deck(header, netlist, loads, vdd):
+    # Leave out the coil, whose few ohms would short the sweep, and the kick network, whose MIMs pass no DC
+    lines = common_lines(header, netlist, loads, vdd) + [
+        f"Vcentre centre 0 {CENTRE_V[0]}",
+        "Vsense_p coil_p drive_p 0",
+        "Edrive_p drive_p centre vdiff 0 0.5",
+        "Vsense_n coil_n drive_n 0",
+        "Edrive_n centre drive_n vdiff 0 0.5",
+        "Vdiff vdiff 0 0",
+        f"Vtail xdut.tail 0 {TAIL_V[0]}",
         ".control",
         "set num_threads=1",
-        "noise v(tankp,tankn) ven lin 801 1.5e9 3.5e9",
-        "setplot noise1",
-        "wrdata model_noise.txt onoise_spectrum",
+        "set appendwrite",
+    ]
+    low, high, step = DIFFERENTIAL_V
+    centre_low, centre_high, centre_step = CENTRE_V
+    for tail in steps(TAIL_V):
+        lines += [
+            f"alter vtail dc = {tail}",
+            f"dc vdiff {low} {high + step / 2} {step} vcentre {centre_low} {centre_high + centre_step / 2} {centre_step}",
+            "wrdata model_dc.txt v(centre) v(xdut.tail) i(vsense_p) i(vsense_n) i(vcentre) i(vtail)",
+        ]
+    return lines + [".endc", ".end"]
+
+
+def carrier_noise_deck(header, netlist, loads, vdd, frequency):
+    # A 1 ohm short reads the core's noise current at the carrier, one device at a time
+    return common_lines(header, netlist, loads, vdd, noise_input=True) + [
+        f"Rsense coil_p coil_n {SENSE_OHM} noisy=0",
+        ".control",
+        "set num_threads=1",
+        f"noise v(coil_p,coil_n) ven lin 1 {frequency:.6e} {frequency:.6e} 1",
+        "print all > model_noise.txt",
         ".endc",
         ".end",
     ]
 
 
-def tran_deck(header, netlist, vdd, max_step=MAX_STEP_S):
-    # The core starts biased and the kick comes 1 ns in. With a growth time constant well
-    # under a nanosecond, a kick after enable would find the tank already grown from the
-    # solver's picovolt residue.
-    return common_lines(header, netlist, vdd) + [
-        f"Ven tail_en_src 0 {vdd}",
-        "xcoil tankp tankn 0 coil",
-        f"xkick tankp tankn bench_kick kick_at={KICK_S}",
+def gate_noise_deck(header, netlist, loads, vdd):
+    low, high = PLOT_OFFSETS_HZ
+    return common_lines(header, netlist, loads, vdd, noise_input=True) + [
+        "xcoil coil_p coil_n 0 coil",
+        # Common mode of the two varactor gates, which moves both varactors as vtune does
+        "Egate_p gate_half 0 xdut.vgp 0 0.5",
+        "Egate_n gate_cm gate_half xdut.vgn 0 0.5",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(tankp) v(tankn)",
+        f"noise v(gate_cm) ven dec 10 {low:g} {high:g}",
+        "setplot noise1",
+        "wrdata model_gate.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+
+
+def tran_deck(header, netlist, loads, vdd, max_step=MAX_STEP_S):
+    # The core starts biased and the kick comes 1 ns in. With a growth time constant well
+    # under a nanosecond, a kick after enable would find the tank already grown from the
+    # solver's picovolt residue.
+    return common_lines(header, netlist, loads, vdd) + [
+        "xcoil coil_p coil_n 0 coil",
+        f"xkick coil_p coil_n bench_kick kick_at={KICK_S}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(coil_p) v(coil_n)",
         f"tran {max_step} {RUN_S} 0 {max_step}",
-        "let vdiff = v(tankp) - v(tankn)",
+        "let vdiff = v(coil_p) - v(coil_n)",
         "wrdata model_tran.txt vdiff",
         ".endc",
         ".end",
@@ -192,21 +478,83 @@ def write_spiceinit(folder):
 def simulate(folder, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
+    print(f"model: {name}", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in done.stdout.lower().replace("errors: 0", ""):
         raise ModelError(f"ngspice failed on {deck.name}; see {name}.log")
 
 
-def read_complex(path, columns):
-    """Complex columns of an AC wrdata file (frequency, re, im per vector)."""
+# Readers
+
+def load_numbers(path):
+    """A plain numeric table, at least two-dimensional."""
+    path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} is missing")
-    table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] != 3 * columns:
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: unreadable ({error})") from None
+
+
+def read_complex(path, columns):
+    """Complex columns of an AC wrdata file (frequency, re, im per vector)."""
+    table = load_numbers(path)
+    if table.shape[1] != 3 * columns or len(table) < 3:
         raise ModelError(f"{path}: unexpected shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: holds a value that is not finite")
     freq = table[:, 0]
     return freq, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(columns)]
+
+
+def read_grid(path):
+    """The core's currents on the grid of differential, centre and tail voltages."""
+    table = load_numbers(path)
+    if table.shape[1] != 12 or not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: unexpected shape {table.shape} or a value that is not finite")
+    differential, centre, tail = (np.round(table[:, k], 6) for k in (0, 1, 3))
+    axes = [np.unique(values) for values in (tail, centre, differential)]
+    shape = tuple(len(axis) for axis in axes)
+    if len(table) != np.prod(shape) or min(shape) < 4 or axes[2][0] != 0:
+        raise ModelError(f"{path}: the sweep does not fill its grid ({len(table)} rows for {shape})")
+    order = np.lexsort((differential, centre, tail))
+    if np.any(np.diff(np.column_stack([tail, centre, differential])[order], axis=0).max(axis=1) <= 0):
+        raise ModelError(f"{path}: a point of the grid appears twice")
+    table = table[order]
+    currents = {
+        # The current that the core delivers out of coil_p into the sweep, less that out of coil_n
+        "differential": (table[:, 5] - table[:, 7]).reshape(shape) / 2,
+        "centre": table[:, 9].reshape(shape),
+        "tail": table[:, 11].reshape(shape),
+    }
+    return BiasGrid(axes[2], axes[1], axes[0], currents)
+
+
+def read_operating_point(path):
+    """Tank centre and tail voltage at the DC point."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    found = dict(re.findall(r"^\s*(centre|tail)\s*=\s*(\S+)", path.read_text(), re.MULTILINE))
+    try:
+        return [float(found["tail"]), float(found["centre"])]
+    except (KeyError, ValueError):
+        raise ModelError(f"{path}: no centre or tail voltage") from None
+
+
+def read_gate_noise(path):
+    """Offset and gate noise density (V^2/Hz) from the gate node's .noise."""
+    try:
+        freq, columns = read_table(path, ["onoise_spectrum"])
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    density = columns["onoise_spectrum"] ** 2
+    low, high = PLOT_OFFSETS_HZ
+    if freq[0] > low * 1.001 or freq[-1] < high * 0.999 or np.any(density <= 0):
+        raise ModelError(f"{path}: the gate noise does not cover {low:g} to {high:g} Hz")
+    return freq, density
 
 
 # Transistor start-up from the transient
@@ -226,54 +574,105 @@ def transistor_startup(time, vdiff):
     return reached[0] - KICK_S, final
 
 
-def run(folder, header, netlist, vdd, temp_c, max_step=MAX_STEP_S):
+def run(folder, header, netlist, vdd, temp_c, max_step=MAX_STEP_S, corner=None):
+    """Every figure of the model, the noise contributors, and the reason for any figure left out.
+
+    Only the small-signal figures are certain to be found. When the transient or the envelope
+    cannot be read, the start-up and phase-noise figures are left out and their rows fail as not
+    measured, so that the loop-gain row is still judged on a core that barely starts."""
     folder = Path(folder)
     write_spiceinit(folder)
-    simulate(folder, "model_ac", ac_deck(header, netlist, vdd))
-    simulate(folder, "model_noise", noise_deck(header, netlist, vdd))
-    simulate(folder, "model_tran", tran_deck(header, netlist, vdd, max_step))
+    loads = load_cells(folder)
+    simulate(folder, "model_ac", ac_deck(header, netlist, loads, vdd))
+    (folder / "model_dc.txt").unlink(missing_ok=True)
+    simulate(folder, "model_dc", dc_deck(header, netlist, loads, vdd))
+    simulate(folder, "model_gate", gate_noise_deck(header, netlist, loads, vdd))
+    simulate(folder, "model_tran", tran_deck(header, netlist, loads, vdd, max_step))
 
-    # Tank mode from the small-signal admittance
+    # Tank mode and tuning gain from the small-signal admittance
     freq, (z_total, z_coil) = read_complex(folder / "model_ac.txt", 2)
     y_total, y_coil = 1 / z_total, 1 / z_coil
     f0, capacitance, conductance = tank_mode(freq, y_total)
     coil_conductance = float(np.interp(f0, freq, y_coil.real))
     core_conductance = conductance - coil_conductance
     sigma = growth_rate(conductance, capacitance)
+    tune_freq, (z_low, z_high) = read_complex(folder / "model_tune.txt", 2)
+    gate_gain = (tank_mode(tune_freq, 1 / z_low)[0] - tank_mode(tune_freq, 1 / z_high)[0]) / (2 * TUNE_STEP_V)
 
-    # Noise: the core's short-circuit current plus the coil's thermal noise
-    noise = np.loadtxt(folder / "model_noise.txt")
-    core_noise = float(np.interp(f0, noise[:, 0], noise[:, 1])) ** 2 / SENSE_OHM ** 2
+    # Pairs' small-signal conductance and the loss that stays
+    grid = read_grid(folder / "model_dc.txt")
+    start = read_operating_point(folder / "model_op.txt")
+    amplitudes = amplitude_grid(grid.top())
+    pairs_small = grid.gain(amplitudes[0], grid.balance(amplitudes[0], start))
+    passive = core_conductance + pairs_small
+    loss = coil_conductance + passive
+    if passive <= 0:
+        raise ModelError(f"the core's passive conductance is not positive ({passive:.3g} S)")
+
+    # Noise at the carrier: the core's short-circuit current plus the coil's thermal noise
+    simulate(folder, "model_noise", carrier_noise_deck(header, netlist, loads, vdd, f0))
+    total, parts = read_noise_summary(folder / "model_noise.txt")
     kelvin = temp_c + 273.15
     coil_noise = 4 * BOLTZMANN * kelvin * coil_conductance
-    total_noise = core_noise + coil_noise
+    total_noise = (total / SENSE_OHM) ** 2 + coil_noise
+    ranked = contributors(parts, core_devices(Path(netlist).read_text()), {"coil": coil_noise})
+    offsets, gate_density = read_gate_noise(folder / "model_gate.txt")
 
-    # Start-up, from the kick and from the thermal floor
-    try:
-        time, columns = read_table(folder / "model_tran.txt", ["vdiff"])
-    except MeasureError as error:
-        raise ModelError(str(error)) from None
-    measured, amplitude = transistor_startup(time, columns["vdiff"])
-    kick = kick_amplitude(f0, capacitance, sigma)
-    small_signal = -core_conductance
-    predicted = startup_time(small_signal, coil_conductance, capacitance, kick, amplitude)
-    thermal = math.sqrt(BOLTZMANN * kelvin / capacitance)
-    from_noise = startup_time(small_signal, coil_conductance, capacitance, thermal, amplitude)
-
-    return {
+    found = {
         "f0_mhz": f0 / 1e6,
         "capacitance_pf": capacitance * 1e12,
         "loop_gain": -core_conductance / coil_conductance,
         "growth_per_ns": sigma * 1e-9,
+        "coil_loss_ms": coil_conductance * 1e3,
+        "passive_loss_ms": passive * 1e3,
+        "pairs_gm_ms": pairs_small * 1e3,
+        "noise_factor": total_noise / coil_noise,
+        "gate_gain_mhz_per_v": gate_gain / 1e6,
+    }
+    try:
+        # Transistor start-up, with the same kick
+        try:
+            time, columns = read_table(folder / "model_tran.txt", ["vdiff"])
+        except MeasureError as error:
+            raise ModelError(str(error)) from None
+        measured, amplitude = transistor_startup(time, columns["vdiff"])
+
+        # Model start-up from the kick, and from the kick and the thermal floor
+        amplitudes, gains, _ = grid.table(amplitudes, start, floor=loss)
+        kick = kick_amplitude(f0, capacitance, sigma)
+        predicted_final, predicted = startup(amplitudes, gains, loss, capacitance, kick)
+        thermal = math.sqrt(BOLTZMANN * kelvin / capacitance)
+        _, from_noise = startup(amplitudes, gains, loss, capacitance, math.hypot(kick, thermal))
+    except ModelError as error:
+        return found, ranked, str(error)
+
+    # Phase noise at the transistors' settled swing, with the gate resistors' FM
+    leeson = np.array([phase_noise_dbc(total_noise, capacitance, amplitude, df) for df in offsets])
+    fm = np.array([fm_noise_dbc(gate_gain, s, df) for s, df in zip(gate_density, offsets)])
+    combined = np.array([power_sum_dbc(a, b) for a, b in zip(leeson, fm)])
+    if corner:
+        table = ROOT / "build" / "model" / f"phase_noise_{corner}.txt"
+        table.parent.mkdir(parents=True, exist_ok=True)
+        np.savetxt(table, np.column_stack([offsets, leeson, fm, combined]),
+                   header="offset_hz leeson_dbc fm_dbc total_dbc", fmt="%.6g")
+    leeson_at = phase_noise_dbc(total_noise, capacitance, amplitude)
+    gate_at = math.exp(np.interp(math.log(OFFSET_HZ), np.log(offsets), np.log(gate_density)))
+    fm_at = fm_noise_dbc(gate_gain, gate_at, OFFSET_HZ)
+
+    found.update({
         "kick_mv": kick * 1e3,
         "amplitude_v": amplitude,
+        "amplitude_model_v": predicted_final,
+        "amplitude_error_pct": 100 * abs(predicted_final - amplitude) / amplitude,
         "startup_ns": predicted * 1e9,
         "startup_transistor_ns": measured * 1e9,
         "startup_error_pct": 100 * abs(predicted - measured) / measured,
         "startup_from_noise_ns": from_noise * 1e9,
-        "noise_factor": total_noise / coil_noise,
-        "phase_noise_dbc": phase_noise_dbc(total_noise, capacitance, amplitude),
-    }
+        "phase_noise_leeson_dbc": leeson_at,
+        "phase_noise_fm_dbc": fm_at,
+        "phase_noise_dbc": power_sum_dbc(leeson_at, fm_at),
+    })
+    return found, ranked, None
 
 
 def main(argv=None):
@@ -285,14 +684,18 @@ def main(argv=None):
     try:
         if not args.folder:
             raise ModelError("no run folder")
-        found = run(args.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                    args.max_step_ps * 1e-12)
+        found, ranked, missing = run(args.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                                     args.max_step_ps * 1e-12, os.environ.get("SIGNOFF_CORNER"))
     except (ModelError, KeyError, ValueError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    total = sum(value for _, value in ranked)
+    for group, value in ranked[:3]:
+        print(f"model: noise from {group}: {100 * value / total:.1f}%", file=sys.stderr)
+    if missing:
+        print(f"model: error: no start-up or phase-noise figures: {missing}", file=sys.stderr)
+    print_figures(found)
     return 0
 
 

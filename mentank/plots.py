@@ -14,7 +14,7 @@ from . import coil  # noqa: E402
 from .measure import tuning  # noqa: E402
 from .measure.waveform import MeasureError, envelope, read_table  # noqa: E402
 
-TUNING_MV = (200, 600, 1000)
+TUNING_MV = tuning.TUNE_MV
 
 
 def wakeup_plot(folder, out):
@@ -57,7 +57,8 @@ def coil_plot(data_path, out):
     data = coil.load(data_path)
     freq = np.linspace(0.5e9, 8e9, 300)
     reference = coil.differential_impedance(coil.y_parameters(freq, data["reference"]))
-    fitted = coil.fit(coil.frequencies(data["sweep"]), coil.y_parameters(coil.frequencies(data["sweep"]), data["reference"]))
+    sweep = coil.frequencies(data["sweep"])
+    fitted = coil.fit(sweep, coil.y_parameters(sweep, data["reference"]), data["sweep"]["low_stop_hz"])
     model = coil.differential_impedance(coil.y_parameters(freq, fitted))
     figure, axes = plt.subplots(1, 2, figsize=(7, 3))
     axes[0].plot(freq / 1e9, coil.inductance(freq, reference) * 1e9, label="reference")
@@ -75,22 +76,52 @@ def coil_plot(data_path, out):
     plt.close(figure)
 
 
+def phase_noise_plot(tables, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for path in tables:
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{path}: {error}") from None
+        if data.shape[1] != 4 or len(data) < 3:
+            raise MeasureError(f"{path}: expected offset, Leeson, FM and total columns")
+        corner = Path(path).stem.removeprefix("phase_noise_")
+        line, = axis.semilogx(data[:, 0], data[:, 3], label=f"{corner} total")
+        axis.semilogx(data[:, 0], data[:, 2], ":", color=line.get_color(), label=f"{corner} gate FM")
+    axis.axhline(-108, color="0.5", linewidth=0.8)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title("Phase noise, model from .noise of the extracted core", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the datasheet's plots from run folders")
-    parser.add_argument("--wakeup", required=True, help="run folder of a wakeup bench run")
-    parser.add_argument("--tuning", required=True, help="run folder of a tuning bench run")
+    parser.add_argument("--wakeup", help="run folder of a wakeup bench run")
+    parser.add_argument("--tuning", help="run folder of a tuning bench run")
+    parser.add_argument("--phase-noise", nargs="+", help="phase-noise tables that the model bench writes")
     parser.add_argument("--data", default="data/coil_reference.toml")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    if not (args.wakeup and args.tuning) and not args.phase_noise:
+        parser.error("give --wakeup and --tuning, or --phase-noise")
     try:
-        print("plots: wake-up")
-        wakeup_plot(args.wakeup, out / "wakeup_tt.png")
-        print("plots: tuning")
-        tuning_plot(args.tuning, out / "tuning_tt.png")
-        print("plots: coil")
-        coil_plot(args.data, out / "coil_fit.png")
-    except (MeasureError, coil.CoilDataError, OSError) as error:
+        if args.wakeup and args.tuning:
+            print("plots: wake-up")
+            wakeup_plot(args.wakeup, out / "wakeup_tt.png")
+            print("plots: tuning")
+            tuning_plot(args.tuning, out / "tuning_tt.png")
+            print("plots: coil")
+            coil_plot(args.data, out / "coil_fit.png")
+        if args.phase_noise:
+            print("plots: phase noise")
+            phase_noise_plot(args.phase_noise, out / "phase_noise.png")
+    except (MeasureError, coil.CoilDataError, coil.CoilFitError, OSError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
     return 0
