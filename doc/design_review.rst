@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification and the locked rows before any circuit was
 drawn, by reading and hand calculation only. A second review of the plan added the cases C1 to
 C4. The buffer became a self-biased stage and two inverters, and the detector's first comparator
-decision comes about 20 ns after arming; neither changes a budget of the plan. The table gives
+decision comes about 20 ns after arming; neither changes a budget of the plan. A review of the
+first circuit as built, read as netlists and waveforms, added the cases S1 to S13. The table gives
 each failing case, its severity, the fix that the circuit carries and the run
 or test that covers it. "Covered" means that the named bench runs in CI and prints the figure;
 "pending" means that the run or part does not exist yet, and "still open" that it runs and misses;
@@ -51,7 +52,7 @@ both stand in the pending list.
        passive tank and start-up grows from solver residue.
      - serious
      - A switched booster charges the mirror gate within 5 ns, and the bench kick comes at
-       en + 10 ns.
+       en + 10 ns (en + 5 ns since S8).
      - core bench, project row booster_settle (mirror gate within 5% in 5 ns); wakeup prints
        wakeup.tail_at_kick_pct (project row tail_at_kick); the kicked start-up moved by 0.35%
        with the step halved (design notes); model_startup is unmet and pending
@@ -89,7 +90,7 @@ both stand in the pending list.
      - With en low and the comparator clock gated, a symmetric latch can rest at mid-rail.
      - serious
      - The comparator's output latch is cleared while det_arm is low.
-     - detector bench, comparator.latch_mid_pct
+     - detector bench, detector.latch_mid_pct (project row comparator_latch_off)
      - covered
    * - R10
      - The first bench plan cost about 200 CPU-minutes.
@@ -130,4 +131,120 @@ both stand in the pending list.
      - The datasheet's port table states it: the tile opens its synchronised clock gate only
        after ready and closes it before it drops en.
      - doc/datasheet.md
+     - covered
+   * - S1
+     - With the varactor gate on the tank's common mode and D, S and B on vtune, the device swept
+       from accumulation into inversion across the tuning range, so the frequency peaked near
+       vtune = 0.6 V and the tuning gain changed sign inside the range.
+     - serious
+     - Each varactor gate is AC-coupled through a MIM and held at vss through 1.7 Mohm, so the
+       device runs from depletion into inversion only.
+     - tuning bench, five vtune points in every code at every corner, project row
+       tuning_monotonic (tuning.reverse_mhz at most 0); each code's tuning gain is printed
+     - covered
+   * - S2
+     - With the varactor gates AC-coupled, the tank common mode falls when the tail turns on and
+       the MIM carries the step onto the gates, so at ready the frequency is still drifting.
+     - fatal
+     - A switch holds each gate at vss until div_run rises, and the gate then rests on 1.7 Mohm.
+       The switch sits behind a 3 kohm and 1 pF filter, because a MOS switch that carries the
+       gate's 0.37 V of swing rectifies it and held the gate 30 to 120 mV above vss.
+     - wakeup prints wakeup.gate_mv, the worse gate's mean level over whole tank cycles up to
+       ready (project row wakeup_gate, 5 mismatch samples at every corner)
+     - covered
+   * - S3
+     - The first cut's varactor spanned 5 to 7 bank steps a code, so the gate resistor's noise
+       converted to FM could have reached about -113 dBc/Hz at 1 MHz.
+     - serious
+     - The varactor is 80 um, about 1.8 bank steps of span, and the gate resistor is 1.7 Mohm.
+       The model adds the gate noise as FM, K^2 S_v / (2 df^2), from a .noise of the gates'
+       common mode and the tuning gain at the gates, to its Leeson term.
+     - tuning bench at every corner (tuning gain per code); model bench prints
+       model.phase_noise_fm_dbc beside model.phase_noise_leeson_dbc, and model.phase_noise_dbc
+       is their total (rows phase_noise, phase_noise_stretch); known-answer test of the FM term
+     - covered
+   * - S4
+     - At ss_cold the pairs' DC stack leaves the tail 31 mV, so the tail carries about a third of
+       its final current until the swing builds up. Longer pairs would not fit the tuning budget.
+     - serious
+     - None within the tuning budget. The loop gain at ss_cold still starts the core.
+     - project row tail_at_kick, listed as a miss at ss_cold with this analysis; model.loop_gain
+       at every corner (project row model_loop_gain)
+     - still open
+   * - S5
+     - An off bank node rests at vdd and its MIM carries most of the swing onto it, so the off
+       switch saw 1.76 V between gate and drain at ff_hot against the kit's 1.65 V.
+     - serious
+     - The off bank nodes are pulled up to 0.6 vdd from a rhigh divider that runs only while the
+       core is enabled.
+     - tuning bench, project row bank_stress (tuning.bank_stress_v at most 1.65 V)
+     - covered
+   * - S6
+     - en is both the state flops' asynchronous reset and the clock gate's input, so an en that
+       rises in a clk_ref high phase can leave the one-hot state all-zero.
+     - serious
+     - The state flops leave reset through a two-flop reset synchroniser on clk_gated. The and2
+       gate stays, because the kit's latch-based gate draws 1.43 uA with clk_ref running.
+     - enable_phase bench (project row enable_phase, 16 enable phases at every corner);
+       sequencer_tb enables at random phases and 50 ps either side of both clock edges; planted
+       fault reset_release_bypass; wakeup enables in a high phase
+     - covered
+   * - S7
+     - The detector bench drove the plan's early common-mode estimates, not the core's, and the
+       threshold barely follows vref.
+     - serious
+     - The detector bench takes the tank common mode from the enabled core's operating point in
+       the same deck, and prints the threshold's slope against vref stepped by 20% either way.
+     - detector bench, detector, comparator and dead-tank rows with 5 mismatch samples at every
+       corner; the offset was redesigned so that both margins hold 28 mV or more in mismatch at
+       every corner, and vref is held at 0.07 V because it moves the threshold by only about
+       -0.2 mV per mV (design notes)
+     - covered
+   * - S8
+     - The tank starts from the enable step before a kick at en + 10 ns.
+     - serious
+     - Every start-up bench kicks at en + 5 ns.
+     - wakeup prints wakeup.kick_amplitude_mv, the amplitude over the nanosecond before the kick
+     - covered
+   * - S9
+     - The start-up model shrank the core's passive loss with the pairs' gain and missed the
+       transistors by a third.
+     - serious
+     - The model takes G_m(A) from DC sweeps of the core, with the tank centre and tail at levels
+       balanced for each amplitude, keeps the passive loss constant, predicts its own final
+       amplitude and loads every deck with the buffer, divider and detector.
+     - model bench, model_startup at tt (3.1% in a `signoff sim` run, extracted core), the error
+       printed at every corner (6.2% at ss_cold, 9.2% at ff_hot); unit tests with a tanh stage
+       and a cubic stage of closed-form envelope time
+     - covered at tt
+   * - S10
+     - No planted circuit fault was shown to move a model figure.
+     - serious
+     - A pair finger-count slip, entered in the schematic and the layout's size table alike, is
+       planted and judged on the model's loop gain.
+     - fault pair_finger_slip, project row model_loop_gain (at least 2 at every corner)
+     - covered
+   * - S11
+     - No standard-cell flop of the kit divides 2.30 to 2.50 GHz at ss, 1.08 V.
+     - fatal for the row
+     - The specified standard-cell divider stays, and clock_divider is printed as unmet at the
+       slow corners with its records. The datasheet gives the divider's highest input frequency
+       at each corner and states that the band top is out of reach at the slow corners.
+     - clock bench at every corner (spec row clock_divider); divider bench at ss, 1.08 V, 85 C
+       (project row divider_slow_hot); both listed as unmet in the pending list
+     - covered; the rows stay unmet
+   * - S12
+     - CI took 31 minutes, with single runs of 12 to 14 minutes.
+     - serious
+     - The clock bench runs the band top at every corner and code 4 at tt only, the power bench's
+       active run is made at tt only, and each whole-macro run stops 14 to 40 ns after ready.
+     - CI prints each bench's wall-clock time
+     - still open
+   * - S13
+     - Each 0.1 ohm of tank wire costs about 3% of the tank's parallel resistance, and the
+       extraction is capacitance only.
+     - serious once drawn
+     - The tank bus runs on TopMetal2 with TopMetal1 under its bars, estimated by hand at about
+       0.02 ohm a side.
+     - the estimate in the design notes, from the drawn layout
      - covered

@@ -59,9 +59,8 @@ not overlap. The varactors are now 320 um at L = 0.5 um, which gives 55 to 120 M
 With drain, source and bulk on vtune, the tank common mode (0.61 V at ss_cold, 0.77 V at tt, 0.94 V
 at ff_hot) puts the varactor into accumulation at vtune = 0.2 V. The frequency therefore peaks
 near vtune = 0.6 V at tt and ss_cold. Every code still covers a continuous range, and the tuning
-rows judge that range, but the slope of frequency against vtune changes sign inside the range. A
-fix needs the varactor's bulk off the tuning pin or a lower tank common mode, which changes the
-plan. It stays open.
+rows judge that range, but the slope of frequency against vtune changes sign inside the range.
+The varactor gates are now AC-coupled and held at vss, as the next entries describe.
 
 ## Mirror gate dropped when the boost ended
 The boost source turned off one gate delay before its sink, and the 10-to-1 diode then pulled the
@@ -172,3 +171,491 @@ signoff sim of the wakeup bench) the two tolerances gave the same ready time (10
 amplitude settling (5.91 and 5.92 ns), a final swing of 0.879 and 0.874 V and a final frequency of
 2386.8 and 2375.7 MHz; the two runs also differed in length (220 and 170 ns), so the frequency's
 0.5% includes the different final window.
+
+## Varactor gates coupled through MIMs
+Each varactor gate now has its own node (vgp, vgn). A 2.5 pF MIM couples it to its tank node, a
+560 um rhigh holds it at vss (about 1.7 Mohm at tt, 1.1 Mohm at ff_hot and 2.4 Mohm at ss_cold
+from the kit's sheet resistance and temperature coefficient),
+and an nMOS switch clamps it to vss while div_run is low. The switch now sits behind an RC filter
+(see Varactor gates off vss at ready). V_BG then equals vtune, so the device
+moves from depletion into inversion only. The 320 um varactor would then have spanned 5 to 7 bank
+steps, so it is now 80 um at L = 0.5 um, and the coupling MIM is five times its largest
+capacitance, estimated at 0.5 pF as a quarter of the 320 um device's 2.0 pF. The first run with the old bank and centring MIM (tuning bench, tt,
+schematic, three points a code) gave 2697.6, 2659.9 and 2611.9 MHz at code 0 for 0.2, 0.6 and
+1.0 V, with a 48 MHz step to code 1. The tuning was monotonic, but the band sat about 150 MHz too
+high, because the smaller varactor behind its coupling MIM loads each tank node much less.
+
+## Band placement at the corners
+Runs of codes 0 and 7 at 0.2 and 1.0 V at ss_cold and ff_hot (a reduced copy of the tuning deck,
+not kept) set the remaining sizes. The centring MIM grew from 1.3 to 1.75 pF a side to bring the
+top of code 0 to about 2550 MHz at ss_cold, and the bank MIMs shrank by 10% (LSB about 72 fF
+differential) with their switches (18, 36 and 72 um). The varactor then spans about 1.8 bank
+steps at every corner. The tuning bench then gave the following (schematic, final sizes).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Highest, code 0 at 0.2 V (MHz) | 2544.9 | 2548.1 | 2537.9 |
+| Lowest, code 7 at 1.0 V (MHz) | 2254.2 | 2232.3 | 2275.8 |
+| Smallest overlap of adjacent codes (MHz) | 25.3 | 26.6 | 19.5 |
+| Smallest differential swing (V) | 0.84 | 0.89 | 0.76 |
+| Largest reverse step (MHz) | -2.6 | -7.7 | -1.2 |
+| Tuning gain, code 0 and code 7 (MHz/V) | 85 and 67 | 94 and 71 | 73 and 58 |
+| Bank stress (V) | 1.22 | 1.16 | 1.34 |
+
+The tuning curve flattens at the top of the range at ff_hot (1.2 to 1.6 MHz from 0.8 to 1.0 V),
+because the varactor's capacitance saturates above about 0.7 V there. It stays monotonic, but the
+monotonic row has only about 1 MHz of margin at ff_hot.
+
+## Bank switch stress at ff_hot
+With the off bank nodes pulled up to vdd, the MIM carried the tank swing onto them, and they
+peaked at 1.76 V at ff_hot (tuning bench, schematic), against the kit's 1.65 V for sg13_lv. The
+pull-ups now go to bank_bias, which a rhigh divider (40 and 60 kohm) holds at 0.6 vdd while
+en_on is high. The divider draws about 12 uA when enabled. With en low its foot switch opens, so
+bank_bias rests at vdd and draws no current. The worst gate voltage across a bank device is now
+1.34 V at ff_hot, set by the on switches' gates at vdd. The core's off current at ff_hot stayed at
+0.30 uA (core bench, schematic, against 0.31 uA before the change). After enable the off bank
+nodes move from vdd to bank_bias through the long pull-ups in tens of nanoseconds, which shifts
+their junction capacitance slightly. The wake-up bench was not run on this change.
+
+## Tuning bench start
+The tuning bench used to start each point from an .ic of 0.9 and 0.3 V on the tank nodes. The
+operating point then drove several hundred mA through the coil's series resistance, and the
+release gave a differential peak of about 2.9 V in the first 50 ps. That pumped the bank and
+gate nodes through their junctions and left the p-side bank nodes 0.5 V above their bias for the
+whole run, about 0.5 V above the divider's 0.79 V, so the bank stress read 1.70 V at ff_hot
+where the settled circuit gives 1.34 V. Each
+point now starts from its true operating point, and a 1 pC differential current pulse at 0.5 ns
+puts about 0.6 V across the tank.
+
+## Tuning bench length
+The tuning bench now runs 8 codes at 5 tuning voltages. At 30 ns a point, and the 22 s a point
+of the first tt run, it would take about 15 minutes, so each point is 14 ns and the figures come
+from the last 5 ns. At codes 0 and 7 and at 0.2 and 1.0 V, the frequency from 7 to 9 ns differs
+from that of 9 to 14 ns by at most 0.13 MHz at tt, 0.25 MHz at ss_cold and 0.08 MHz at ff_hot. The bench took 6 min
+15 s at tt, 5 min 34 s at ss_cold and 6 min 9 s at ff_hot, each with one other simulation
+running on the machine.
+
+## Model after the varactor change
+With the new varactor, bank and centring MIM, the model bench gives a loop gain of 5.13 at tt,
+3.10 at ss_cold and 4.73 at ff_hot, and phase noise of -121.7, -126.5 and -119.5 dBc/Hz
+(schematic). The start-up error at tt went from 33% to 34.5%. The model's decks hold div_run high,
+which is the running state after ready, so their small-signal figures leave out the loss of the
+gate switches, which are closed during start-up in the macro.
+With the gate filter of Varactor gates off vss at ready, whose resistor also loads the tank with
+div_run high, the model bench (schematic) gives a loop gain of 5.09 at tt, 3.06 at ss_cold and
+4.70 at ff_hot, phase noise of -121.6, -126.3 and -119.4 dBc/Hz, and a start-up error at tt of
+34.8% (5.07 ns against 3.76 ns).
+
+## Varactor gate level after release
+Once div_run has opened the gate switches, each gate rests on its rhigh alone, and on every
+negative swing the off switch's drain goes about 0.39 V below vss. At ff_hot (code 0, 0.2 V, a
+reduced copy of the tuning deck with div_run rising at 3 ns) the mean gate level was 7.7 mV from
+3 to 6 ns and 23 mV from 6 to 14 ns. The level that it reaches through the 1.1 Mohm resistor over
+microseconds was not simulated. Each 10 mV on the gate moves the frequency by up to 1 MHz at the
+tuning gains above.
+These figures come from the first hold network, with the switch on the gate node. The switch
+now sits behind an RC filter and sees about 8 mV of swing, and the reduced run was not repeated.
+
+## Wake-up with the coupled gates
+The wake-up bench (whole macro, schematic, no mismatch samples) gave the following. The
+mismatch samples were not run after this change.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ready after enable (ns) | 102.56 | 102.9 | 102.39 |
+| Frequency settled after enable (ns) | 6.96 | 11.97 | 5.49 |
+| Final frequency (MHz) | 2349.7 | 2349.7 | 2353.8 |
+| Final swing (V) | 0.87 | 0.93 | 0.78 |
+
+## Enable in a clk_ref high phase
+en cleared every flop asynchronously and also fed the and2 clock gate, so an en that rose while
+clk_ref was high released the reset and clocked the flops one gate delay later. If the IDLE flop
+captured and the next state flop did not, the one-hot state would go all-zero and stay there until en
+toggled. The hazard was found in review, and the old netlist was not simulated at the failing phase. A two-flop reset synchroniser on clk_gated now holds the state flops in reset, and they
+leave it one clock-to-Q after an edge, so only the synchroniser sees the race. Ready comes as many
+edges after en as before. In the stock flow the state flops' removal slack at that release is 0.58
+ns at the slow corner and 0.16 ns at the fast one. The enable-phase bench (schematic, no mismatch)
+enables at 16 phases of one clk_ref period and finds no failing case at tt, ss_cold or ff_hot.
+det_arm rises 16.3 to 25.6 ns after en at tt. With en 50 ps before a falling edge, the and2 passes
+a runt that the synchroniser ignores, so the count starts at the next rising edge. The first deck
+took 2 min a case, because a 5 ps time step set a 5 ps maximum step; a 200 ps maximum step brought
+a case to about 12 s at tt.
+
+## Varactor gates off vss at ready
+The first hold network put a 1/0.13 um nMOS switch straight on each gate node. The wake-up bench
+at tt (schematic, no mismatch) then read the gates at +61 mV while the switches were on and at
++49 mV (vgp) and +61 mV (vgn) at ready, against the 5 mV of the project row. The worse gate read
++121 mV at ss_cold and +30 mV at ff_hot.
+
+Each gate carries about 0.37 V of tank swing through its MIM. A MOS switch in triode conducts
+I = k((V_GS - V_T) V - V^2/2) for either sign of the voltage V across it. The current is not
+linear in V, and the MIM passes no DC, so the node settles where the mean current is zero, about
+A^2 / (4 (V_GS - V_T)) above vss for a swing of amplitude A. That is about 43 mV for 0.37 V of
+swing and 0.8 V of overdrive, and more at ss_cold, where the overdrive is smaller. Once div_run
+opens the switch, the gate node becomes its source on every negative peak, with V_GS near 0.37 V.
+The switch then conducts in reverse and pumps the gate up faster than the 1.7 Mohm resistor
+(about 5 us with the gate's capacitance) pulls it back.
+
+Only linear devices now touch vgp and vgn. Each gate reaches its hold switch through a 3 kohm rppd
+resistor (RIP, RIN) into a hold node (vgp_hold, vgn_hold) that has a 1 pF MIM to vss (CHP, CHN).
+The MIM is 66 ohm at 2.4 GHz, so the hold node carries about 8 mV of the swing, and the switch
+neither rectifies while on nor conducts on the negative peaks while off. The switches grew to
+4 um (about 200 ohm on) to stay well under the filter resistor. After the enable step the gate
+settles with a time constant of about 9 ns (3.2 kohm and about 2.9 pF), well before div_run rises
+about 60 ns after en. The rhigh stays on the gate node. The filter resistor loads each gate and
+costs the tank about 3% of its parallel resistance. A first cut with 2 kohm (the wake-up bench at
+tt and ss_cold, schematic, no mismatch) held the gate at -1.8 and -1.1 mV, but it loads the tank
+more.
+
+The wake-up bench with the 3 kohm filter gave the following (schematic, no mismatch).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Worse gate level at ready (mV) | -2.30 | -2.64 | -2.14 |
+| Ready after enable (ns) | 98.55 | 98.88 | 98.39 |
+| Ready after amplitude within 10% (ns) | 92.12 | 85.67 | 93.41 |
+| Ready after frequency within 1% (ns) | 92.43 | 88.13 | 93.72 |
+| Amplitude at the kick (mV) | 190.9 | 0.17 | 694 |
+| Tail current at the kick (%) | 94.9 | 35.5 | 102.4 |
+
+With the 5 mismatch samples of the row at tt, the worse gate read -1.52, -2.31, -2.28, -2.23 and
+-2.09 mV (wakeup bench, schematic). The gates now sit about 2 mV below vss at every corner, and the cause of that small offset was
+not traced. The tail current at the kick at tt moved with the change. The same bench on the first
+hold network gave 90.5% with 76 mV of amplitude at the kick, the 2 kohm cut 93.7% with 164 mV, and
+the 3 kohm filter 94.9% with 191 mV, each under the row's 95%. The tail_at_kick row, already open
+at ss_cold, stays in the pending list.
+
+## Tank running before the kick
+With the kick at en + 5 ns, the wake-up bench at tt (schematic, no mismatch) reads 289 mV of
+differential amplitude just before the kick, and at ff_hot 717 mV: the tank has grown from the
+enable step within 3 ns. At ss_cold it reads 0.25 mV, so the kick starts the tank there. Ready is
+set by the sequencer, not by the growth, so neither changes the wake-up rows.
+With the varactor gate filter the same bench reads 191 mV at tt, 694 mV at ff_hot and 0.17 mV at
+ss_cold before the kick.
+
+## Detector bench false alarm at the end of a stepped window
+The threshold windows first dropped the swing at the instant arm fell. det fell a few hundred
+picoseconds after arm, while the swing already read zero, and the bench counted a false alarm
+(det_idle_high = 1 at tt). The swing now falls 5 ns after arm, as in the other windows.
+
+## Whole-macro run time
+The whole macro now costs 2 to 4.5 s of CPU per simulated nanosecond, well above the plan's 0.7 s,
+and most at ss_cold. Each whole-macro run now enables within the first clk_ref period and stops 14
+to 40 ns after ready. The clock bench runs code 4 at the typical supply only, and the power bench
+runs its active part there only, because active power and the centre frequency are specified at tt.
+On the shared machine at a load of four to seven, the slowest single runs made while building were
+the wake-up bench at ss_cold (545 s for 145 ns), the clock bench at ss_cold (570 s for one run of
+125 ns, before its stop moved to 118 ns) and the clock bench at tt (510 s for two runs of 118 ns).
+The power bench at ss_cold fell from 597 s to 70 s. These are under the 10-minute aim but with
+little room, so a fully loaded CI run can still exceed it. Summed over corners and mismatch
+samples, the wake-up, dead-tank, detector, clock, power and enable-phase benches alone take about
+3.5 CPU-hours, which is about 27 minutes on 8 cores before the other benches and the planted
+faults. The whole CI run is therefore likely to exceed its 30-minute aim, and it was not run with
+these benches.
+
+## Detector bench run time
+Taking the common mode from the core doubled the detector bench's cost, because the core and its
+tank loads stayed in the transient with the tail off. They now sit under `.if (core_on == 1)`,
+so the reset after the operating point drops them: 132 s instead of 201 s at tt, with the same
+figures. The comparator rows are judged from the same run, where a second bench used to repeat it.
+
+## Tank bus resistance
+The tank current (about 27 mA peak) flows from each coil pin through the TopMetal2 band along
+the top edge, into a TopMetal2 plate over each half of the pairs and into a TopMetal2 bar down
+each MIM column, with TopMetal1 under the bar. The figures use the larger of the kit's values
+(Magic's extraction rules for the kit and the kit's typical interconnect file): TopMetal2
+0.015 ohm/sq, TopMetal1 0.021 ohm/sq (so 0.0088 ohm/sq for the two in parallel), TopVia2 1.1 ohm
+and TopVia1 2.2 ohm a cut, Via1 to Via4 9 ohm a cut. Squares and cuts are counted on the drawn
+layout (commit of the bank bias divider) from the pin's centre (x = 39 um, band 14 um tall) to the
+centre of each load.
+
+| Branch (tankn side) | Squares and cuts | Resistance |
+|---|---|---|
+| pairs: band to the pair plate | 11 / 14 = 0.79 sq of TopMetal2 | 0.012 ohm |
+| pairs: pair plate down to the tank straps | 13.8 / 25.5 = 0.54 sq of TopMetal2 | 0.008 ohm |
+| pairs: TopVia2 onto the tankn straps | 48 cuts (60 on tankp) | 0.023 ohm |
+| pairs: TopMetal1 straps to the far half of the row | 0.021 x 27 / 11.3 = 0.050 ohm, half the current spread evenly, so 1/12 of it | 0.004 ohm |
+| pairs, total | | 0.047 ohm (tankp 0.042) |
+| centring MIM: band to the column bar | 24 / 14 = 1.71 sq of TopMetal2 | 0.026 ohm |
+| centring MIM: bar to its centre | 17.7 / 26 = 0.68 sq of the bar | 0.006 ohm |
+| centring MIM: TopVia2 over it | 216 cuts | 0.005 ohm |
+| centring MIM, total | | 0.037 ohm |
+| gate MIM, total | band, 2.24 sq of bar, 252 cuts | 0.050 ohm |
+| bank MIMs, total | band, 3.3 to 4.3 sq of bar, 72 to 48 cuts | 0.070 to 0.087 ohm |
+
+The bank branches are above 0.05 ohm on their own, but they carry at most a fifth of the tank
+current (all bits on). Referred to the whole tank current with each segment weighted by the square
+of its share of the current (pairs and fixed MOS 0.45, centring MIM 0.30, bank 0.20 at code 7, gate
+MIM 0.05), the bus adds about 0.020 ohm a side, under the 0.05 ohm budget. Below the TopMetal1
+straps, the via stacks into the pair rows add 0.055 ohm in series with the pairs alone (tankn:
+256 TopVia1, 1,130 each of Via4 to Via2, 402 Via1 cuts), which the weighting turns into about
+0.011 ohm more. These are hand estimates from the drawn geometry, not a simulation. They were
+counted before the centring MIMs shrank from 34.1 to 31.6 um and the gate filter MIMs joined the
+foot of each column. The smaller MIM takes about 190 TopVia2 cuts for 216, so its branch rises by
+about 0.001 ohm, and the filter MIMs carry no tank current.
+
+## Magic leaves the resistor markers out
+The first comparison found no rppd or rhigh in the layout: Magic writes neither EXTBlock (111/0)
+nor, for rhigh, nSD (7/0) into its GDS, so the kit does not recognise the resistors. The script
+now lists every resistor body it draws, and `layout/finish_gds.py` adds both layers over each
+body grown by 0.18 um.
+
+## Resistor contacts and the salicide block
+The kit's deck wants the salicide block edge exactly 0.20 um from the head contacts of rppd and
+rhigh (Rppd.c and Rhi.d). With the contacts centred in 0.6 um heads they were 0.27 um from the body,
+which is where Magic puts the block edge. The contacts now sit 0.32 um from the outer end of each
+head, exactly 0.20 um from the body.
+
+## TopVia2 widened the TopMetal2 bar
+The TopVia2 arrays over the wide MIMs carried TopMetal2 of their own beyond the 28 um bar, and the
+merged metal was 39 um wide, over the 30 um a plate may have without slits. The vias are now clipped
+to the bar. Where the band meets a bar or a pair plate, the largest circle that fits in the corner
+must also stay under the slit width, so the band is 14 um tall and the bars 26 and 25.5 um wide.
+
+## A MIM's tab crossed another lane
+The delay MIM's bottom-plate tab ran outward across the lane that its own top-plate tap had taken
+further out, shorting delay to vss. A tab crosses only lanes further out, so every lane further out
+must belong to a lower tap. The top tap, which sits higher, now takes its lanes first.
+
+## Bank switch risers coupled drain to source
+The first layout took a Metal3 riser from every stripe of every device up to the track band. On
+the bank switches the drain and source risers ran side by side 0.23 um apart for about 40 um, and
+the extraction put 145 fF between bank2p and bank2n. With the switch off, that sat in series
+between the two bank MIMs, and with the other bits it pulled code 0 at 0.2 V down to 2515 MHz at
+ss_cold (extracted core, signoff sim of bench core), close to the 2.50 GHz it must reach there. The
+bank switches now join their drains and sources on Metal2 straps with one riser each. The coupling
+fell to 14 fF and code 0 at 0.2 V rose to 2595 MHz at ss_cold.
+
+## Integer division in the resistor heads
+The 1 um wide bias resistors came out with their head contacts on the poly edge (Cnt.d) and the
+resistor markers short of the poly (Rhi.c, Rhi.e). Tcl divided the integer width 1 by 2 as an
+integer, so every head centre was 0.5 um off. The script divides by 2.0.
+
+## Tank wiring capacitance
+The extracted core carries about 250 fF of wiring capacitance on each tank node, 57 fF of it from
+tankp to tankn, against the 10 fF a side that the schematic estimated. Most of it is the stacked
+tank plates over the pair rows, which face the source stripes and straps below them. With the
+MIM sizes from before the core's last resize, the core alone at tt gave 2701 MHz at code 0 and
+0.2 V from the schematic (signoff sim with --schematic) and 2590 MHz from the extracted layout
+with the bank switches strapped (signoff run of osc_core.toml), 4% lower. After the core's resize for the band edges (centring MIMs of 34.1 um), the extracted core alone
+reaches only 2452 MHz at code 0 and 0.2 V at ss_cold (signoff run of osc_core.toml), under the
+2.50 GHz that the band top needs. The centring MIMs must be sized against the extracted
+capacitance, or the tank plates thinned. The tuning benches of the whole macro now simulate the
+extracted core and were not rerun with it here.
+
+## Tail current probes on the extracted core
+The core and wake-up benches read the tail current as the current of the tail device, which the
+extracted core no longer has under that name: Magic renumbers the devices, so ngspice stopped
+with "no such vector tail" and the runs gave no figure. The benches now follow the tail current
+by the voltage across its series switch (tail_sw), which is a net of the layout and sits deep in
+triode, so tail_at_kick_pct is the ratio of that voltage at the kick to its final value. The
+core bench gives the core its own ground through a sense source, and tail_ma is the core's
+ground current, which also carries the 50 uA reference and the 12 uA bank bias divider. The core's
+supply current is no measure of the tail: at ff_hot the tank's positive peaks forward-bias the pMOS
+pairs' drain junctions into the n-well, and on the schematic the supply read 2.38 mA against a tail
+device current of 2.83 mA.
+
+## Centring MIM against the drawn tank wiring
+With the drawn core, each tank node carries about 250 fF of wiring, and code 0 at 0.2 V fell to
+2452 to 2468 MHz. The centring MIMs went from 1.75 to 1.5 pF a side (34.1 to 31.6 um), which
+takes out about 0.12 pF of differential capacitance. The figures after the change are in the
+tuning results.
+
+## Booster timing with the drawn wiring
+The booster's delay node picked up about 30 fF of wiring, and with it the boost ran about 2 ns
+longer at ss_cold. The mirror gate then sat at the boost level, 13% under its running value,
+until the tank started, and booster_settle read 5.38 ns at ss_cold against its 5 ns (core bench,
+extracted core). The delay MIM went from 8.2 to 6.6 um square, about 35 fF less, and the core
+bench on the extracted core then gave 3.59, 4.47 and 4.21 ns at tt, ss_cold and ff_hot.
+
+## Tuning bench on the extracted core
+The extracted core has 367 MOS devices against about 80 in the schematic, because every finger of
+the interdigitated pairs is its own device, and a tuning point cost 35 to 50 s instead of 9 s.
+Two points of code 0 at tt were run three ways: 14 ns at reltol 1e-4 gave 2525.3 and 2463.9 MHz,
+10 ns gave 2525.5 and 2464.0 MHz, and 10 ns at reltol 1e-3 gave 2524.4 and 2463.2 MHz, with the
+swing within 0.1%. The bench now runs 10 ns a point at reltol 1e-3.
+
+## Operating point of the whole macro at ss_cold
+With the extracted core, the wake-up bench at ss_cold stopped before its transient: dynamic and
+true gmin stepping and source stepping all failed within ngspice's default 100 iterations, with
+the trouble at the bench's bias mirror, which the off macro leaves with nowhere to sink its
+current. A copy of the deck with only the operating point converged with 1000 iterations allowed,
+so the whole-macro benches now set itl1 and itl2 to 1000.
+
+## Varactor gate kicked at release
+On the extracted core with the gate filter, the wake-up bench gave gate_mv of -3.7 mV at tt and
+-4.1 mV at ff_hot, against the 5 mV of the project row. Over whole cycles, vgp fell by about
+3 mV when div_run rose and vgn by about 0.5 mV. The gate_hold track ran beside the vgp track in
+the Metal4 band, and the extraction put 6.0 fF between them against 2.1 fF to vgn, so gate_hold's
+falling edge pushed charge onto vgp. gate_hold now runs beside div_run, and the coupling from
+gate_hold to either gate is under 0.05 fF.
+
+## Solver for the extracted core
+With the extracted core the wake-up bench at ss_cold did not finish in 30 minutes. A 2 ns slice
+of it showed why: 2555 Newton iterations, 2141 of them in the operating point, took 85 s of
+matrix factoring, because Magic's coupling capacitors fill in the matrix of ngspice's default
+sparse solver. With `.option klu` the same slice took 14.7 s against 118.9 s, with 0.5 s of
+factoring, and the full wake-up bench at tt gave the same figures to the last printed digit
+(ready 98.548 ns, gate -1.8505 mV, final frequency 2341.1 MHz). Every transient deck that
+simulates the core now solves with KLU. The model bench keeps the default solver, because KLU
+breaks .noise.
+
+## Crossing runs on the drawn core
+`make -j4 crossings` ran each block's shortest bench once, outside CI, at ss, 1.08 V, 85 C and at
+ff, 1.08 V, 85 C, on the extracted core, without mismatch except for the detector's five samples.
+The core, buffer, detector and enable-phase runs were made before the benches moved to KLU and
+before gate_hold moved away from the gate tracks, which changes neither their circuits nor their
+figures.
+
+| Bench, figure | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C |
+|---|---|---|
+| core: booster settling | 4.03 ns | 3.54 ns |
+| core: tail current (core ground current) | 2.47 mA | 2.48 mA |
+| core: tail at the kick | 68.5% | 105.3% |
+| core: off current | 0.006 uA | 0.21 uA |
+| buffer: self-bias settling, loop phase margin | 6.38 ns, 83.8 deg | 5.25 ns, 86.9 deg |
+| buffer: clock edges, shortest low phase | 22.2 and 21.8 ps, 0.225 ns | 15.8 and 15.1 ps, 0.227 ns |
+| detector, 5 samples: idle margin | 30.5 to 34.5 mV | 31.8 to 38.7 mV |
+| detector, 5 samples: swing margin | 29.7 to 33.1 mV | 28.8 to 34.6 mV |
+| detector, 5 samples: det after arming, false alarms | 20.4 to 20.5 ns, none | 20.1 ns, none |
+| comparator, 5 samples: off current | 0.017 uA | 0.077 to 0.080 uA |
+| enable_phase: failing cases of 16 | 0 | 0 |
+
+Every row these benches carry holds at both crossings. The core bench's tail at the kick, whose
+row the wake-up bench carries, reads 68.5% at ss, 1.08 V, 85 C, for the reason given at ss_cold.
+
+The tuning bench at ff, 1.08 V, 85 C (with KLU) met every tuning row: 2299.9 to 2540.0 MHz, 14.3 MHz
+of overlap, 0.70 V of swing, a largest rise of -1.1 MHz between vtune steps and 1.10 V across a
+bank device. Its low edge meets 2300 MHz by 0.1 MHz, so this crossing, not a locked corner, sets
+the low end of the band. The clock bench at ss, 1.08 V, 85 C read 681 MHz at the band top with a
+divide error of 89.0%, the kit flop's failure described above. The tuning bench at ss, 1.08 V,
+85 C and the wake-up bench at both crossings were started at the lowest scheduling priority beside
+the CI run, were starved of CPU, and did not finish within their time limits, so they have no
+figures here.
+
+## CI run with the drawn core
+The CI run on a clean clone with an empty HOME took 3101 s (52 min) on 8 cores: build and tests
+107 s, the whole macro's sign-off 44 min (spec 2031 s, planted faults 607 s) and the core's own
+sign-off 6 min. The wake-up bench used 7824 CPU-seconds over its 18 runs, and the longest single
+runs were the tuning bench at 909 s, the clock bench at 655 s and the wake-up bench at 476 s. The
+30-minute aim is missed because every macro bench now simulates the extracted core, whose 367 MOS
+devices cost several times the schematic's 81.
+
+That run ended in SIGNOFF FAIL for the whole macro, with three causes, each mended afterwards. The
+core bench's power-down operating points at ss_cold did not converge under KLU, so booster_settle
+and tail_current had no figure there, and the mirror_reference_slip fault could catch nothing on a
+row that already failed; the core bench went back to the default solver and then gave 4.60 ns and
+2.45 mA at ss_cold (`signoff sim`, core bench, extracted core). The threshold_resistor_slip fault
+made the detector measurement stop at its threshold search, so the fault's run gave no figure;
+the measurement now leaves the threshold figures out in that case and still judges the margins.
+The detector, comparator, dead-tank and gate-level rows carried their five mismatch samples at tt
+only, because a row without a corner list is sampled at the typical corner alone; they now list
+every corner. The core's own sign-off ended in SIGNOFF OPEN. The whole CI was not rerun after
+these changes within this work.
+
+## Detector swing margin in mismatch at ff_hot
+With its five mismatch samples at ff_hot, the first detector gave swing margins of 18.4 to 24.9 mV,
+three of them under the project row's 20 mV, while its idle margin at ss_cold fell to 26.7 mV. The
+offset path to vref gave about the same offset at every corner, and the window between the two
+margins was narrowest at ff_hot, so no single offset suited both corners. Each attempt below was
+run on copies of the detector bench without mismatch (schematic, the core's common mode taken from
+the extracted core), and gives the worst of idle and swing margin over tt, ss_cold and ff_hot.
+
+| Attempt | Change | Worst margin |
+|---|---|---|
+| first cut | 9 uA a branch, 600 kohm offset resistor | 22.4 mV (swing, ff_hot) |
+| 1 | a second offset path to the tank centre | 9.0 mV (idle, ss_cold); the centre's 15 kohm source lets the current lift the replica, so the offset falls |
+| 2 | hold capacitors doubled | 22.4 mV (swing, ff_hot); the droop does not narrow the window |
+| 3 | half the bias current, offset resistor 690 kohm | 26.3 mV (idle, ss_cold) |
+| 4 | as 3, with the peak branch at half the replica current and the offset resistor at 480 kohm | 30.3 mV (idle, ss_cold) |
+
+Attempt 3 passed without mismatch, but its ss_cold mismatch sample 5 raised det with the tank held
+at vdd. The followers are cut off there, the offset path alone sets the margin, and at -24 mV it was
+inside the comparator's offset at that high common mode. Attempt 4 keeps the half current and runs
+the peak followers at half the replica's current. In weak inversion that lowers their Vgs by
+n Ut ln 2, which grows with temperature and so takes offset away at ff_hot, and the stronger offset
+resistor makes up for it at the cold corner and gives about -40 mV with the tank at vdd. With five
+mismatch samples at each corner (`signoff sim`, detector bench) it gives idle margins of 31.3, 28.8
+and 31.0 mV or more and swing margins of 41.2, 35.3 and 33.7 mV or more at tt, ss_cold and ff_hot,
+with no false det. The threshold now moves by -0.15 to -0.25 mV per mV of vref. The planted
+threshold fault drives the swing margin to -671 mV at tt in a patched copy.
+
+## Power-down operating point of the core bench
+The core bench's power-down operating points at ss_cold failed every DC method and passed only by
+the transient fallback, and with the planted mirror slip the fallback failed too, so the fault
+could catch nothing there. The tank, tail and reference nodes are held only by femtoampere leakage
+while off. `.option rshunt=1e12` puts 1 Tohm from every node to ground, which costs under 2 nA of
+supply current over the deck's 1764 nodes, so the off current can only read higher. The points then
+converge by gmin stepping, and the bench gives 4.58 ns booster settling, 2.44 mA tail current and
+1.3 nA off current at ss_cold, and 0.44 mA tail current with the mirror slip (`signoff sim`, core
+bench, extracted core).
+
+## Start-up model on the pairs' describing function
+The start-up model now follows the envelope equation dA/dt = (G_m(A) - G_loss) A / 2C. G_m(A) is
+the describing function of the pairs, from DC sweeps of the core's differential current against
+the differential tank voltage. G_loss is the coil's conductance plus the core's passive
+conductance, which is the core's small-signal conductance at resonance (from .ac, on the coil)
+less the pairs' small-signal G_m, and it stays constant with amplitude. The model finds its own
+final amplitude where G_m(A) = G_loss and integrates from the kick's projection to 90% of it. The
+transistor reference is the same bench's kicked transient. Every model deck now carries the
+buffer, divider and detector from `benches/tank_loads.inc`, which lowers the tank frequency at
+code 4 and 0.6 V from 2386 to 2360 MHz at tt and lengthens the transistors' start-up from 3.77
+to 3.81 ns. Three ways of taking the sweep were tried, each at tt on the extracted core, with a
+loss of 3.99 mS (3.37 mS coil, 0.63 mS core) and the transistors at 3.81 ns and 0.863 V.
+
+| Attempt | Sweep | Model start-up | Error | Model final amplitude |
+|---|---|---|---|---|
+| 1 | one sweep with the tank centre and the tail free | 4.72 ns | 23.7% | 0.847 V |
+| 2 | tank centre and tail held at their DC-point levels | 2.88 ns | 24.5% | 1.06 V |
+| 3 | centre and tail held within a cycle, at levels balanced for each amplitude | 3.70 ns | 3.1% | 0.848 V |
+
+In the first attempt the pair current is limited by the DC tail current at every instant, so G_m
+falls too early. In the tank, the centring MIMs and the pair capacitance hold the tank centre and
+the tail node through each cycle, and only their mean currents must balance. The second attempt
+holds them but ignores that balance, so the current is never limited. The third takes a grid of
+sweeps (differential voltage 0 to 1.4 V, tank centre 0.3 to 1.2 V, tail 0 to 0.65 V, all in
+50 mV steps) and, at each amplitude, finds the centre and tail levels at which the cycle means
+of their currents are zero. The currents bend sharply with those levels, so they are read with
+cubic interpolation. Linear interpolation gave 3.78 ns but put the pairs' small-signal G_m 3%
+above the .ac value, so the cubic form, which agrees with .ac to 0.01%, was kept. The model
+bench uses the third form.
+
+The same model (`signoff sim signoff/mentank.toml model`, extracted core) gives the following.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model start-up from the kick | 3.70 ns | 7.79 ns | 3.42 ns |
+| Transistor start-up from the kick | 3.81 ns | 8.31 ns | 3.76 ns |
+| Start-up error | 3.1% | 6.2% | 9.2% |
+| Final amplitude, model and transistors | 0.848 and 0.863 V | 0.919 and 0.926 V | 0.765 and 0.777 V |
+| Loss, coil and core | 3.37 and 0.63 mS | 2.80 and 0.57 mS | 3.70 and 0.61 mS |
+
+The model_startup row is judged at tt, where it holds. At ff_hot the transistors' G_m, read from
+the slope of their envelope, falls below the model's from about 0.1 V of swing upwards (7.5
+against 8.7 mS at 0.5 V), so some loss that grows with amplitude is not in the constant
+G_loss, and it was not traced. The transistors' small-signal growth also differs from the .ac
+value (2.84 against 2.96 per ns at tt, 2.85 against 3.06 at ff_hot, 1.21 against 1.17 at
+ss_cold). At ff_hot a 2.5 ps step raised the transient's growth to 2.94 per ns but moved its
+start-up by only 0.45% (3.75 against 3.76 ns), so the step does not explain the gap. The growing
+tank rings about 80 MHz below the frequency where the susceptance crosses zero (2.28 against
+2.36 GHz at tt), as the complex root of the .ac admittance also shows, because the core's
+conductance changes with frequency; the root's growth rate matches the model's to 0.6%.
+
+## Varactor gate noise as FM
+The model adds the phase noise that the varactor gate resistors cause, K^2 S_v / (2 df^2).
+S_v is the noise density of the common mode of vgp and vgn, from a .noise of the biased core on
+the coil from 10 kHz to 10 MHz. K is the tuning gain of the gates, which move the varactors as
+vtune does in the other direction, from the resonance of two .ac runs at vtune 0.55 and 0.65 V
+(code 4). The bench's own vtune resistor is kept out of the noise. At 1 MHz the term is -135.6,
+-139.5 and -136.3 dBc/Hz at tt, ss_cold and ff_hot, 14 to 17 dB under the Leeson term, with a
+small-signal gain of 36.3, 58.9 and 24.7 MHz/V. Below about 40 kHz, the corner of the 1.7 Mohm
+resistor with the gate capacitance, the term takes over from the Leeson term.
+
+## Model figures on a core that barely starts
+With the planted pair finger slip, the core at ss_cold (loop gain 1.51) was still growing at the
+end of the model's 30 ns transient, so the model stopped before printing any figure and the
+loop-gain row that the fault is judged on had no value. The model now prints its small-signal
+figures in every case, and leaves out the start-up and phase-noise figures, with the reason in
+its log, when the transient or the envelope cannot be read. Their rows then fail as not measured.
+A `signoff sim` of the model bench at ss_cold on a patched copy gave a loop gain of 1.51 against
+the row's 2, with both other rows not measured.
