@@ -213,8 +213,8 @@ both stand in the pending list.
      - The model takes G_m(A) from DC sweeps of the core, with the tank centre and tail at levels
        balanced for each amplitude, keeps the passive loss constant, predicts its own final
        amplitude and loads every deck with the buffer, divider and detector.
-     - model bench, model_startup at tt (3.1% in a `signoff sim` run, extracted core), the error
-       printed at every corner (6.2% at ss_cold, 9.2% at ff_hot); unit tests with a tanh stage
+     - model bench, model_startup at tt (3.1% in the CI run at f17f320, extracted core), the
+       error printed at every corner (6.2% at ss_cold, 9.2% at ff_hot); unit tests with a tanh stage
        and a cubic stage of closed-form envelope time
      - covered at tt
    * - S10
@@ -238,7 +238,8 @@ both stand in the pending list.
      - serious
      - The clock bench runs the band top at every corner and code 4 at tt only, the power bench's
        active run is made at tt only, and each whole-macro run stops 14 to 40 ns after ready.
-     - CI prints each bench's wall-clock time
+     - CI prints each bench's wall-clock time; the CI run at f17f320 took 61 minutes, with no
+       single run over 12 minutes
      - still open
    * - S13
      - Each 0.1 ohm of tank wire costs about 3% of the tank's parallel resistance, and the
