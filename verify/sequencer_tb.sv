@@ -74,6 +74,15 @@ module sequencer_tb;
     end
   endtask
 
+  // Twelve clk_ref cycles after en, ready must be high
+  task automatic expect_ready(string after);
+    repeat (12) @(posedge clk);
+    #1 if (ready !== 1'b1) begin
+      failures++;
+      $display("sequencer_tb: ready low after %s", after);
+    end
+  endtask
+
   // Check mid-cycle and just after every edge of en
   always @(negedge clk) check("mid-cycle");
   always @(en) #0.1 check("after en");
@@ -102,11 +111,7 @@ module sequencer_tb;
     #2 en = 1'b1;
     det = 1'b1;
     #0.1 check("after enable in a high phase");
-    repeat (12) @(posedge clk);
-    #1 if (ready !== 1'b1) begin
-      failures++;
-      $display("sequencer_tb: ready low after a wake-up enabled in a high phase");
-    end
+    expect_ready("a wake-up enabled in a high phase");
     en = 1'b0;
     #20;
 
@@ -114,11 +119,7 @@ module sequencer_tb;
     foreach (near_edge[i]) begin
       @(posedge clk);
       #(near_edge[i]) en = 1'b1;
-      repeat (12) @(posedge clk);
-      #1 if (ready !== 1'b1) begin
-        failures++;
-        $display("sequencer_tb: ready low after enabling %0.2f ns after a rising edge", near_edge[i]);
-      end
+      expect_ready($sformatf("enabling %0.2f ns after a rising edge", near_edge[i]));
       en = 1'b0;
       #20;
     end
@@ -130,22 +131,14 @@ module sequencer_tb;
     #0.05 en = 1'b0;
     #0.1 check("after en fell during release");
     #3 en = 1'b1;
-    repeat (12) @(posedge clk);
-    #1 if (ready !== 1'b1) begin
-      failures++;
-      $display("sequencer_tb: ready low after an enable cut during release");
-    end
+    expect_ready("an enable cut during release");
     en = 1'b0;
     #20;
 
     // Normal wake-up with det high from arming
     en = 1'b1;
     det = 1'b1;
-    repeat (12) @(posedge clk);
-    #1 if (ready !== 1'b1) begin
-      failures++;
-      $display("sequencer_tb: ready low after the full sequence");
-    end
+    expect_ready("the full sequence");
 
     // en falls at once, mid-cycle
     #2 en = 1'b0;
