@@ -104,15 +104,15 @@ C {lab_pin.sym} 2180 200 0 0 {name=l63 lab=stage1_n}
 C {lab_pin.sym} 2220 200 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M17 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 2620 30 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 2620 30 0 1 {name=l66 lab=clk_dummy}
 C {lab_pin.sym} 2580 0 0 0 {name=l67 lab=stage2_n}
 C {lab_pin.sym} 2620 0 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=M18 l=0.13u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 2620 170 0 1 {name=l69 lab=clk_dummy}
 C {lab_pin.sym} 2620 230 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2580 200 0 0 {name=l71 lab=stage2_n}
 C {lab_pin.sym} 2620 200 0 1 {name=l72 lab=vss}
-T {M17, M18 load the dummy stage 2 with the gates of a last stage, but draw no current} 2630 -10 0 0 0.2 0.2 {}
+T {M17, M18 copy the last stage, gated with it. Its output carries no flop clock pin, about 10 fF less than clk} 2630 -10 0 0 0.2 0.2 {}
 T {enable inverter} -400 360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l75 lab=vdd}

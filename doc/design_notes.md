@@ -97,7 +97,14 @@ stronger first-stage nMOS puts the bias at about 0.42 vdd and the low phase at 0
 
 ## Buffer off current
 The 32 um header and the dummy's last stage drew 0.55 uA at ff_hot with the buffer off. A 24 um
-header and a dummy last stage of gate-only loads bring it to 0.24 uA.
+header and a dummy last stage of gate-only loads brought it to 0.24 uA.
+
+A dummy of gate-only loads has no drain junctions, so the tank saw unequal junctions on its two
+sides and started from the enable step with a seed of its own (design review, third round). The
+dummy's last stage (M17, M18) is now a true copy of the live one, gated with it, and drives an
+unloaded node clk_dummy. Its leakage is counted in the off current, which rises to 0.30 uA at ff_hot
+(buffer bench, schematic, `signoff sim signoff/mentank.toml buffer --corner ff_hot`). The same run
+gives rise and fall times of 13.0 and 12.3 ps and a low phase of 0.228 ns.
 
 ## The kit flop cannot divide the band top at the slow corners
 Driven by an ideal clock with 8 ps edges, sg13g2_dfrbp_1 with Q_N to D toggles only up to about
