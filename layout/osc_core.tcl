@@ -37,8 +37,10 @@ set size(hold_sw) {4 0.13 1}        ;# MGP MGN
 set size(hold_p) {1 0.13 1}         ;# MHP
 set size(hold_n) {0.5 0.13 1}       ;# MHN
 set size(bias_en) {2 0.13 1}        ;# MBE
-# bank switch of bit 0 (MSW0), doubled per bit
-set bank_sw {18 0.13 4}
+# bank switches MSW0 to MSW2: odd finger counts, so each side gets the same junction
+set size(bank_sw0) {18 0.13 5}
+set size(bank_sw1) {36 0.13 9}
+set size(bank_sw2) {72 0.13 15}
 # MIMs, w l (um): CCP CCN, CB0 to CB2, CD, CGP CGN
 set mim_centre {31.6 31.6}
 set mim_bank {{9.77 9.77} {19.54 9.77} {39.08 9.77}}
@@ -123,6 +125,7 @@ proc up {net x y {from metal1}} {
 # Terminal above the band: stacked via to Metal5, Metal5 down to the track
 proc down {net x y {from metal1}} {
     set t $::track($net)
+    if {$y < $t} { error "down: $net at y $y is below its track" }
     foreach layer {metal2 metal3 metal4} {
         rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     }
@@ -235,6 +238,20 @@ proc stripe_vias {dev net ya yb} {
     }
 }
 
+# Paint metals from level a to level b with via arrays between them
+set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+proc stack {x1 y1 x2 y2 a b} {
+    for {set k $a} {$k <= $b} {incr k} { rect [lindex $::metals [expr {$k - 1}]] $x1 $y1 $x2 $y2 }
+    for {set k $a} {$k < $b} {incr k} {
+        # A narrow riser keeps a via of the least size, so the inset shrinks to fit
+        set inset [expr {$k == 5 ? 0.4 : ($k == 6 ? 0.6 : 0.1)}]
+        set least [expr {$k == 5 ? 0.42 : ($k == 6 ? 0.9 : 0.2)}]
+        set ix [expr {min($inset, (abs($x2 - $x1) - $least) / 2)}]
+        set iy [expr {min($inset, (abs($y2 - $y1) - $least) / 2)}]
+        rect via$k [expr {min($x1, $x2) + $ix}] [expr {min($y1, $y2) + $iy}] [expr {max($x1, $x2) - $ix}] [expr {max($y1, $y2) - $iy}]
+    }
+}
+
 # Cross-coupled pair: devices A (drain tankp, gate tankn) and B interdigitated, a dummy at each end
 # Half the length of the longer pair row
 proc row_length {spec} {
@@ -244,7 +261,8 @@ proc row_length {spec} {
 }
 set row_half [expr {max([row_length $size(pair_p)], [row_length $size(pair_n)]) / 2}]
 
-proc pair_row {type y0 spec source exit grow_low grow_high} {
+# low and high name the tank nets of the plates below and above the source strap
+proc pair_row {type y0 spec source low high grow_low grow_high} {
     lassign $spec w l fingers
     set wf [expr {double($w) / $fingers}]
     set seq [list $source dummy $source]
@@ -255,43 +273,38 @@ proc pair_row {type y0 spec source exit grow_low grow_high} {
     set n [expr {([llength $seq] - 1) / 2}]
     set width [expr {($n + 1) * 0.4 + $n * $l}]
     set x0 [expr {-$width / 2}]
-    set dev [mos $type $x0 $y0 $wf $l $seq tankn tankp]
+    set dev [mos $type $x0 $y0 $wf $l $seq $low $high]
     set x1 [dict get $dev x1]; set y1 [dict get $dev y1]
     set ymid [expr {$y0 + $wf / 2}]
 
-    # tankn below, source strap in the middle, tankp above
+    # low plate, source strap in the middle, high plate
     plate $x0 [expr {$y0 - 0.99}] $x1 [expr {$ymid - 0.95}]
-    stripe_vias $dev tankn [expr {$y0 + 0.15}] [expr {$ymid - 1.05}]
+    stripe_vias $dev $low [expr {$y0 + 0.15}] [expr {$ymid - 1.05}]
     plate $x0 [expr {$ymid + 0.95}] $x1 [expr {$y1 + 0.99}]
-    stripe_vias $dev tankp [expr {$ymid + 1.05}] [expr {$y1 - 0.15}]
+    stripe_vias $dev $high [expr {$ymid + 1.05}] [expr {$y1 - 0.15}]
     foreach side {bot top} {
         lassign [dict get $dev bars $side] a b yb
         rect via1 [expr {$a + 0.15}] [expr {$yb - 0.1}] [expr {$b - 0.15}] [expr {$yb + 0.1}]
     }
-    # Take the source down at the longest row's ends, so both rows keep their lanes
-    set edge [expr {max($x1, $::row_half)}]
-    rect metal2 [expr {-$edge - $exit - 0.5}] [expr {$ymid - 0.4}] [expr {$edge + $exit + 0.5}] [expr {$ymid + 0.4}]
-    stripe_vias $dev $source [expr {$ymid - 0.3}] [expr {$ymid + 0.3}]
-    down $source [expr {-$edge - $exit}] $ymid metal2
-    down $source [expr {$edge + $exit}] $ymid metal2
+
+    # Source strap on Metal2 to Metal5; the caller takes it out at the row ends
+    stack $x0 [expr {$ymid - 0.6}] $x1 [expr {$ymid + 0.6}] 2 5
+    stripe_vias $dev $source [expr {$ymid - 0.5}] [expr {$ymid + 0.5}]
 
     # TopMetal1 grown where the rows leave room, with TopVia2 under the TopMetal2 of its own net
     set low_a [expr {$y0 - 0.99 - $grow_low}]; set low_b [expr {$ymid - 0.95}]
     set high_a [expr {$ymid + 0.95}]; set high_b [expr {$y1 + 0.99 + $grow_high}]
     rect metal6 $x0 $low_a $x1 $low_b
     rect metal6 $x0 $high_a $x1 $high_b
-    rect via6 [expr {$::pair_bus_gap + 0.6}] [expr {$low_a + 0.35}] [expr {$x1 - 0.4}] [expr {$low_b - 0.35}]
-    rect via6 [expr {$x0 + 0.4}] [expr {$high_a + 0.35}] [expr {-$::pair_bus_gap - 0.6}] [expr {$high_b - 0.35}]
+    foreach {net a b} [list $low $low_a $low_b $high $high_a $high_b] {
+        if {$net eq "tankp"} {
+            rect via6 [expr {$x0 + 0.4}] [expr {$a + 0.3}] [expr {-$::pair_bus_gap - 0.6}] [expr {$b - 0.3}]
+        } else {
+            rect via6 [expr {$::pair_bus_gap + 0.6}] [expr {$a + 0.3}] [expr {$x1 - 0.4}] [expr {$b - 0.3}]
+        }
+    }
     set ::pair_bus_bottom [expr {min($::pair_bus_bottom, $low_a)}]
-
-    # TopMetal1 out under the TopMetal2 bars
-    set reach [expr {$::mim_x + 15}]
-    set ya [expr {$y0 - 0.99}]; set yb [expr {$ymid - 0.95}]
-    rect metal6 $x1 $ya $reach $yb
-    rect via6 [expr {$::mim_x + 5}] [expr {$ya + 0.3}] [expr {$reach - 1}] [expr {$yb - 0.3}]
-    set ya [expr {$ymid + 0.95}]; set yb [expr {$y1 + 0.99}]
-    rect metal6 -$reach $ya $x0 $yb
-    rect via6 [expr {1 - $reach}] [expr {$ya + 0.3}] [expr {-$::mim_x - 5}] [expr {$yb - 0.3}]
+    dict set dev ymid $ymid
     return $dev
 }
 
@@ -323,7 +336,8 @@ proc mim {side x y w l bottom {top tank}} {
         down $top $lane $tt metal5
     }
 
-    # bottom plate tab into the lane
+    # bottom plate tab into the lane; a tank MIM's bottom plate is strapped by its row instead
+    if {$bottom eq ""} return
     set lane [lane_x $side]
     rect metal5 $lane [expr {$ty - 0.5}] $xa [expr {$ty + 0.5}]
     down $bottom $lane $ty metal5
@@ -455,7 +469,14 @@ proc row {dir x y groups} {
 set column_inner 34.0
 set mim_x 46.0
 
-# Lower row: nMOS, pull-ups, varactors and resistors, mirrored about x = 0
+# Riser channel on the axis: Metal5 lines from the pairs and the MIM rows down to the band.
+# Single nets sit on the axis, paired nets at mirrored places.
+set channel {bias -1.5 en_on -0.9 bit2 -0.3 bit1 0.3 bit0 0.9 vtune 1.5
+    bank2p -2.1 bank2n 2.1 bank1p -2.7 bank1n 2.7 bank0p -3.3 bank0n 3.3 vdd -3.9 vdd 3.9 vss -4.5 vss 4.5}
+set channel_edge 5.6
+foreach {net x} $channel { lappend chan($net) $x }
+
+# Lower row: logic, pulls and gate resistors, mirrored about x = 0
 proc bank_side {side bits} {
     set devices {}
     foreach bit $bits {
@@ -467,14 +488,12 @@ proc bank_side {side bits} {
 set lower {}
 lappend lower [list n vss [list [list res xres [lindex $res_gate 0] [lindex $res_gate 1] [lindex $res_gate 2] vgp vss] \
     [list res pres [lindex $res_filter 0] [lindex $res_filter 1] 1 vgp vgp_hold]]]
-lappend lower [list p vtune [list [list varactor vtune vgp vtune]]]
 lappend lower [list n vss [concat [list [list hold_sw vgp_hold gate_hold vss]] [bank_side p {2 1 0}]]]
 lappend lower [list p vdd [list {pull bank2p bit2 bank_bias} {pull bank1p bit1 bank_bias} {pull bank0p bit0 bank_bias}]]
 lappend lower [list n vss [list \
     {drv_a_n bit2_b trim2 vss} {drv_b_n bit2 bit2_b vss} {drv_a_n bit1_b trim1 vss} {drv_b_n bit1 bit1_b vss} \
     {drv_a_n bit0_b trim0 vss} {drv_b_n bit0 bit0_b vss} \
-    {bank_sw2 bank2p bit2 bank2n strap} {bank_sw1 bank1p bit1 bank1n strap} {bank_sw0 bank0p bit0 bank0n strap} \
-    {tail_sw tail_sw en_on vss} {tail tail bias tail_sw} {ref bias bias ref_sw} {ref_sw ref_sw en_on vss} \
+    {ref bias bias ref_sw} {ref_sw ref_sw en_on vss} \
     {gate_pull bias en_off vss} {boost_d boost_sw bias vss} {boost_s bias boost boost_sw} \
     {inv1_n en_off tail_en vss} {inv2_n en_on en_off vss} {inv3_n delay_b delay vss} \
     {nand_n boost_b en_on nand_mid} {nand_n nand_mid delay_b vss} {inv4_n boost boost_b vss} \
@@ -484,16 +503,10 @@ lappend lower [list n vss [list [list res pres [lindex $res_delay 0] [lindex $re
     [list res xres [lindex $res_bias_down 0] [lindex $res_bias_down 1] 1 bank_bias bank_bias_sw]]]
 lappend lower [list p vdd [list {pull bank0n bit0 bank_bias} {pull bank1n bit1 bank_bias} {pull bank2n bit2 bank_bias}]]
 lappend lower [list n vss [concat [bank_side n {0 1 2}] [list [list hold_sw vgn_hold gate_hold vss]]]]
-lappend lower [list p vtune [list [list varactor vtune vgn vtune]]]
 lappend lower [list n vss [list [list res pres [lindex $res_filter 0] [lindex $res_filter 1] 1 vgn_hold vgn] \
     [list res xres [lindex $res_gate 0] [lindex $res_gate 1] [lindex $res_gate 2] vss vgn]]]
 
-lassign $bank_sw w l nf
-set size(bank_sw0) [list $w $l $nf]
-set size(bank_sw1) [list [expr {2 * $w}] $l [expr {2 * $nf}]]
-set size(bank_sw2) [list [expr {4 * $w}] $l [expr {4 * $nf}]]
-
-# Measure the lower row, then draw it centred
+# Measure a row, then draw it
 proc measure {dir y groups} {
     set saved [list $::verticals [array get ::span] $::resistors]
     load scratch
@@ -508,80 +521,269 @@ set lower_width [measure up -3.0 $lower]
 puts "lower row: $lower_width um"
 row up [expr {-$lower_width / 2}] -3.0 $lower
 
-# Upper row: logic and bias pMOS
-set upper [list [list p vdd {
+# Upper row: logic and bias pMOS in two halves beside the channel
+set upper_left [list [list p vdd {
     {drv_a_p bit2_b trim2 vdd} {drv_b_p bit2 bit2_b vdd} {drv_a_p bit1_b trim1 vdd} {drv_b_p bit1 bit1_b vdd}
-    {drv_a_p bit0_b trim0 vdd} {drv_b_p bit0 bit0_b vdd}
-    {ibias_sw bias en_off ibias} {boost_p bias boost_late vdd}
+    {drv_a_p bit0_b trim0 vdd} {drv_b_p bit0 bit0_b vdd} {ibias_sw bias en_off ibias} {boost_p bias boost_late vdd}}]]
+set upper_right [list [list p vdd {
     {inv1_p en_off tail_en vdd} {inv2_p en_on en_off vdd} {inv3_p delay_b delay vdd}
     {nand_p boost_b en_on vdd} {nand_p boost_b delay_b vdd} {inv4_p boost boost_b vdd}
     {inv5_p boost_late boost vdd} {hold_p gate_hold div_run vdd}}]]
 set upper_y [expr {$band_top + 3.0}]
-set upper_width [measure down $upper_y $upper]
-puts "upper row: $upper_width um"
-row down [expr {-$upper_width / 2}] $upper_y $upper
+set left_width [expr {[measure down $upper_y $upper_left] - 3.5}]
+row down [expr {-$channel_edge - 0.6 - $left_width}] $upper_y $upper_left
+row down [expr {$channel_edge + 0.6}] $upper_y $upper_right
 
-# Tank columns, top-down so that each higher tap takes an inner lane
-set column_bottom [expr {$upper_y + 8.0}]
-# The centring MIMs carry the most tank current, so they sit nearest the coil pins; the gate
-# MIMs carry only the varactor's share.
-set left [list [list $mim_centre vss] [list $mim_gate vgp]]
-set right [list [list $mim_centre vss] [list $mim_gate vgn]]
-foreach bit {2 1 0} {
-    lappend left [list [lindex $mim_bank $bit] bank${bit}p]
-    lappend right [list [lindex $mim_bank $bit] bank${bit}n]
+# Tank MIM rows
+# Each row holds a MIM on each side with its top plate on the column's tank bar and its bottom
+# plate strapped on Metal5 to the middle of the row. The strap stays under the 30 um slit width.
+proc strap {y0 y1 inner} {
+    set ym [expr {($y0 + $y1) / 2}]
+    set h [expr {min($y1 - $y0, 28.0) / 2}]
+    foreach s {-1 1} {
+        rect metal5 [expr {$s * $::mim_x}] [expr {$ym - $h}] [expr {$s * $inner}] [expr {$ym + $h}]
+    }
+    return [list [expr {$ym - $h}] [expr {$ym + $h}]]
 }
-lappend left [list $mim_hold vss vgp_hold]
-lappend right [list $mim_delay vss delay] [list $mim_hold vss vgn_hold]
-set height 0
-foreach item $right { set height [expr {$height + [lindex $item 0 1] + 3.2}] }
-set column_top [expr {$column_bottom + $height}]
-foreach {side items} [list left $left right $right] {
-    set y $column_top
-    foreach item $items {
-        lassign $item dims bottom top
-        if {$top eq ""} { set top tank }
-        lassign $dims w l
-        set y [expr {$y - $l - 3.2}]
-        mim $side $mim_x [expr {$y + 1.0}] $w $l $bottom $top
+
+# Bank bit: switch on the axis, its source stripes (bankNp) joined on a Metal2 and Metal3 strap
+# at the top and taken left, its drain stripes (bankNn) at the bottom and taken right
+proc bank_middle {bit y0 y1} {
+    set ym [expr {($y0 + $y1) / 2}]
+    lassign [strap $y0 $y1 $::channel_edge] sa sb
+    lassign $::size(bank_sw$bit) w l nf
+    set wf [expr {double($w) / $nf}]
+    set width [expr {($nf + 1) * 0.4 + $nf * $l}]
+    set dx0 [expr {-$width / 2}]; set dy0 [expr {$ym - $wf / 2 + 0.6}]
+    set p bank${bit}p; set n bank${bit}n
+    set dev [mos n $dx0 $dy0 $wf $l [fingers $nf $n bit$bit $p] bit$bit]
+    set dx1 [dict get $dev x1]; set dy1 [dict get $dev y1]
+    set pad [expr {$::channel_edge + 2.8}]
+    # Via2 only over the device, so that it keeps its spacing from the side stacks' arrays
+    stack $dx0 [expr {$dy1 - 1.6}] $dx1 [expr {$dy1 - 0.3}] 2 3
+    stack $dx0 [expr {$dy0 + 0.3}] $dx1 [expr {$dy0 + 1.6}] 2 3
+    foreach layer {metal2 metal3} {
+        rect $layer -$pad [expr {$dy1 - 1.6}] $dx0 [expr {$dy1 - 0.3}]
+        rect $layer $dx1 [expr {$dy0 + 0.3}] $pad [expr {$dy0 + 1.6}]
+    }
+    stripe_vias $dev $p [expr {$dy1 - 1.5}] [expr {$dy1 - 0.4}]
+    stripe_vias $dev $n [expr {$dy0 + 0.4}] [expr {$dy0 + 1.5}]
+    foreach s {-1 1} {
+        set a [expr {$s * ($dx1 + 0.35)}]
+        set b [expr {$s * $pad}]
+        stack $a [expr {$dy0 - 0.3}] $b $dy1 2 4
+        rect via4 [expr {$s * ($::channel_edge + 0.1)}] [expr {$dy0 - 0.2}] [expr {$s * ($pad - 0.1)}] [expr {$dy1 - 0.1}]
+    }
+    # risers of the two nodes and the gate
+    stack [expr {$::chan($p) - 0.15}] [expr {$dy1 - 1.2}] [expr {$::chan($p) + 0.15}] [expr {$dy1 - 0.7}] 3 5
+    down $p $::chan($p) [expr {$dy1 - 0.95}] metal5
+    stack [expr {$::chan($n) - 0.15}] [expr {$dy0 + 0.7}] [expr {$::chan($n) + 0.15}] [expr {$dy0 + 1.2}] 3 5
+    down $n $::chan($n) [expr {$dy0 + 0.95}] metal5
+    # Metal4 of each riser joined to its side stack, leaving no notch
+    rect metal4 [expr {-$dx1 - 0.35}] [expr {$dy1 - 1.2}] [expr {$::chan($p) + 0.15}] [expr {$dy1 - 0.7}]
+    rect metal4 [expr {$::chan($n) - 0.15}] [expr {$dy0 + 0.7}] [expr {$dx1 + 0.35}] [expr {$dy0 + 1.2}]
+    lassign [dict get $dev bars bot] a b yb
+    set xb $::chan(bit$bit)
+    rect via1 [expr {$xb - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.1}]
+    stack [expr {$xb - 0.15}] [expr {$yb - 0.25}] [expr {$xb + 0.15}] [expr {$yb + 0.25}] 2 5
+    down bit$bit $xb $yb metal5
+
+    # substrate tie under the switch
+    set ty [expr {$yb - 1.0}]
+    tap p [expr {-$pad}] [expr {$ty - 0.6}] $pad $ty
+    foreach x $::chan(vss) {
+        stack [expr {$x - 0.15}] [expr {$ty - 0.55}] [expr {$x + 0.15}] [expr {$ty - 0.05}] 1 5
+        down vss $x [expr {$ty - 0.3}] metal5
     }
 }
 
-# TopMetal1 under each column's TopMetal2 bar, joining the MIM top plates, with TopVia2 all
-# along; it stops above the delay and gate filter MIMs, whose top plates are not the tank
-set bar_bottom [expr {$column_bottom + [lindex $mim_delay 1] + [lindex $mim_hold 1] + 3.2 + 5.0}]
-foreach s {-1 1} {
-    rect metal6 [expr {$s * ($mim_x + 4)}] $bar_bottom [expr {$s * ($mim_x + 30)}] $column_top
-    rect via6 [expr {$s * ($mim_x + 4.6)}] [expr {$bar_bottom + 0.6}] [expr {$s * ($mim_x + 29.4)}] [expr {$column_top - 0.6}]
+# Varactors beside the axis, their stripes joined on a Metal2 vtune strap across it and their
+# gate bars stacked up to the gate straps
+proc varactor_middle {y0 y1} {
+    set ym [expr {($y0 + $y1) / 2}]
+    lassign $::size(varactor) w l nf
+    set wf [expr {double($w) / $nf}]
+    set width [expr {($nf + 1) * 0.4 + $nf * $l}]
+    set gap [expr {$::channel_edge + 0.4}]
+    set dy0 [expr {$ym - $wf / 2}]
+    set devs {}
+    foreach s {-1 1} net {vgp vgn} {
+        set dx0 [expr {$s < 0 ? -$gap - $width : $gap}]
+        set dev [mos p $dx0 $dy0 $wf $l [fingers $nf vtune $net vtune] $net]
+        lassign [dict get $dev bars bot] a b yb
+        rect via1 [expr {$a + 0.15}] [expr {$yb - 0.1}] [expr {$b - 0.15}] [expr {$yb + 0.1}]
+        stack [expr {$a + 0.05}] [expr {$yb - 0.25}] [expr {$b - 0.05}] [expr {$yb + 0.25}] 2 5
+        lappend devs $dev
+    }
+    lassign [strap $y0 $y1 [expr {$gap + 0.2}]] sa sb
+    set dy1 [dict get [lindex $devs 0] y1]
+    set xa [dict get [lindex $devs 0] x0]; set xb [dict get [lindex $devs 1] x1]
+    rect metal2 $xa [expr {$dy1 - 1.6}] $xb [expr {$dy1 - 0.3}]
+    foreach dev $devs { stripe_vias $dev vtune [expr {$dy1 - 1.5}] [expr {$dy1 - 0.4}] }
+    tap n $xa [expr {$dy1 + 0.6}] $xb [expr {$dy1 + 1.2}]
+    rect metal2 -0.5 [expr {$dy1 - 1.6}] 0.5 [expr {$dy1 + 1.1}]
+    rect via1 -0.4 [expr {$dy1 + 0.8}] 0.4 [expr {$dy1 + 1.0}]
+    rect nwell [expr {$xa - 1.0}] [expr {$dy0 - 1.6}] [expr {$xb + 1.0}] [expr {$dy1 + 1.8}]
+    set xv $::chan(vtune)
+    stack [expr {$xv - 0.15}] [expr {$dy1 - 1.2}] [expr {$xv + 0.15}] [expr {$dy1 - 0.7}] 2 5
+    down vtune $xv [expr {$dy1 - 0.95}] metal5
+    return [list $ym]
 }
 
-# Cross-coupled pairs at the top, beside the coil pins
-set pair_p_y [expr {$column_top - 10.5}]
-set pair_n_y [expr {$pair_p_y - 12.0}]
+# Centring MIMs: straps joined on Metal4 under the channel
+proc centre_middle {y0 y1} {
+    lassign [strap $y0 $y1 $::channel_edge] sa sb
+    set pad [expr {$::channel_edge + 2.8}]
+    rect metal4 -$pad $sa $pad $sb
+    foreach s {-1 1} {
+        rect via4 [expr {$s * ($::channel_edge + 0.1)}] [expr {$sa + 0.1}] [expr {$s * ($pad - 0.1)}] [expr {$sb - 0.1}]
+    }
+    foreach x $::chan(vss) {
+        rect via4 [expr {$x - 0.1}] [expr {$sb - 1.0}] [expr {$x + 0.1}] [expr {$sb - 0.8}]
+        down vss $x [expr {$sb - 0.9}] metal5
+    }
+    return [list $sa $sb]
+}
+
+# Column slots from the bottom: gate filter MIMs and the delay MIM on lanes, then the tank rows
+set column_bottom [expr {$upper_y + 8.0}]
+proc slot {l} { return [expr {$l + 3.2}] }
+set y $column_bottom
+
+# The gate straps take the innermost lanes, because they pass the filter MIMs' tabs
+set gate_slot $y
+set y [expr {$y + [slot [lindex $mim_hold 1]] + [slot [lindex $mim_delay 1]]}]
+set gate_y $y
+lassign $mim_gate gw gl
+set vgp_lane [lane_x left]
+set vgn_lane [lane_x right]
+set hold_y [expr {$gate_slot + [slot [lindex $mim_delay 1]]}]
+mim left $mim_x [expr {$hold_y + 1.0}] {*}$mim_hold vss vgp_hold
+mim right $mim_x [expr {$hold_y + 1.0}] {*}$mim_hold vss vgn_hold
+mim right $mim_x [expr {$gate_slot + 1.0}] {*}$mim_delay vss delay
+# The tank bar keeps TopMetal1 spacing from the filter MIM's top plate below it
+set bar_bottom [expr {$gate_y + 0.6}]
+
+# gate MIMs and varactors
+foreach side {left right} { mim $side $mim_x [expr {$y + 1.0}] $gw $gl "" }
+set ym [varactor_middle [expr {$y + 1.0}] [expr {$y + 2.2 + $gl}]]
+down vgp $vgp_lane $ym metal5
+down vgn $vgn_lane $ym metal5
+set y [expr {$y + [slot $gl]}]
+
+# bank bits
+foreach bit {0 1 2} {
+    lassign [lindex $mim_bank $bit] bw bl
+    foreach side {left right} { mim $side $mim_x [expr {$y + 1.0}] $bw $bl "" }
+    bank_middle $bit [expr {$y + 1.0}] [expr {$y + 2.2 + $bl}]
+    set y [expr {$y + [slot $bl]}]
+}
+
+# centring MIMs
+lassign $mim_centre cw cl
+foreach side {left right} { mim $side $mim_x [expr {$y + 1.0}] $cw $cl "" }
+lassign [centre_middle [expr {$y + 1.0}] [expr {$y + 2.2 + $cl}]] centre_a centre_b
+set y [expr {$y + [slot $cl]}]
+set column_top $y
+
+# Tail devices above the centring row: MS, then MT, both on the axis
+proc tail_device {name d g s y0} {
+    lassign $::size($name) w l nf
+    set wf [expr {double($w) / $nf}]
+    set width [expr {($nf + 1) * 0.4 + $nf * $l}]
+    set dx0 [expr {-$width / 2}]
+    set dev [mos n $dx0 $y0 $wf $l [fingers $nf $d $g $s] $g]
+    set dx1 [dict get $dev x1]; set y1 [dict get $dev y1]
+    rect metal2 $dx0 [expr {$y1 - 1.6}] $dx1 [expr {$y1 - 0.3}]
+    stripe_vias $dev $d [expr {$y1 - 1.5}] [expr {$y1 - 0.4}]
+    rect metal2 $dx0 [expr {$y0 + 0.3}] $dx1 [expr {$y0 + 1.6}]
+    stripe_vias $dev $s [expr {$y0 + 0.4}] [expr {$y0 + 1.5}]
+    lassign [dict get $dev bars bot] a b yb
+    set xg [lindex $::chan($g) 0]
+    rect via1 [expr {$xg - 0.1}] [expr {$yb - 0.1}] [expr {$xg + 0.1}] [expr {$yb + 0.1}]
+    stack [expr {$xg - 0.15}] [expr {$yb - 0.25}] [expr {$xg + 0.15}] [expr {$yb + 0.25}] 2 5
+    down $g $xg $yb metal5
+    return $dev
+}
+set ms [tail_device tail_sw tail_sw en_on vss [expr {$column_top + 2.0}]]
+set mt [tail_device tail tail bias tail_sw [expr {[dict get $ms y1] + 2.2}]]
+set ms_y0 [dict get $ms y0]; set ms_y1 [dict get $ms y1]
+set mt_y0 [dict get $mt y0]; set mt_y1 [dict get $mt y1]
+
+# tail_sw from MT's source strap down to MS's drain strap
+rect metal3 -0.9 [expr {$ms_y1 - 1.6}] [expr {[dict get $mt x1] - 0.5}] [expr {$mt_y0 + 1.6}]
+rect via2 -0.8 [expr {$ms_y1 - 1.5}] [expr {[dict get $mt x1] - 0.6}] [expr {$ms_y1 - 0.4}]
+rect via2 -0.8 [expr {$mt_y0 + 0.4}] [expr {[dict get $mt x1] - 0.6}] [expr {$mt_y0 + 1.5}]
+
+# vss from MS's source strap down to the centring straps' Metal4
+rect metal3 0.2 [expr {$centre_b - 1.5}] 1.2 [expr {$ms_y0 + 1.6}]
+rect via2 0.3 [expr {$ms_y0 + 0.4}] 1.1 [expr {$ms_y0 + 1.5}]
+rect via3 0.3 [expr {$centre_b - 1.4}] 1.1 [expr {$centre_b - 0.3}]
+
+# Cross-coupled pairs: the pMOS row puts tankp above its source strap, the nMOS row below
 set pair_bus_gap 2.5
 set pair_bus_bottom 1e9
-set mp [pair_row p $pair_p_y $size(pair_p) vdd 3.5 0.0 5.0]
-set mn [pair_row n $pair_n_y $size(pair_n) tail 2.5 5.0 1.2]
+set pair_n_y [expr {$mt_y1 + 3.0}]
+set pair_p_y [expr {$pair_n_y + 12.0}]
+set mn [pair_row n $pair_n_y $size(pair_n) tail tankp tankn 0.0 1.2]
+set mp [pair_row p $pair_p_y $size(pair_p) vdd tankn tankp 0.0 5.0]
 set x0 [dict get $mp x0]; set x1 [dict get $mp x1]
+set edge [expr {max($x1, $row_half)}]
 rect nwell [expr {$x0 - 1.5}] [expr {$pair_p_y - 2.5}] [expr {$x1 + 1.5}] [expr {[dict get $mp y1] + 2.6}]
-foreach {type net y exit} [list n vdd [expr {[dict get $mp y1] + 1.6}] 4.5 \
-        p vss [expr {[dict get $mn y1] + 1.6}] 5.5 p vss [expr {$pair_n_y - 2.6}] 6.5] {
-    tap $type $x0 $y $x1 [expr {$y + 0.6}]
-    rect metal1 [expr {$x0 - $exit - 0.3}] [expr {$y + 0.02}] [expr {$x1 + $exit + 0.3}] [expr {$y + 0.58}]
-    down $net [expr {$x0 - $exit}] [expr {$y + 0.3}]
-    down $net [expr {$x1 + $exit}] [expr {$y + 0.3}]
+
+# tail: the nMOS row's strap out at both ends, down to a strap over MT's drains
+set yn [dict get $mn ymid]
+foreach s {-1 1} {
+    stack [expr {$s * $edge}] [expr {$yn - 0.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 5
+    stack [expr {$s * ($edge + 1.0)}] [expr {$mt_y1 - 1.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 4
+}
+stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.6}] [expr {$edge + 3.0}] [expr {$mt_y1 + 1.4}] 3 4
+rect via2 [expr {[dict get $mt x0] + 0.1}] [expr {$mt_y1 - 1.5}] [expr {[dict get $mt x1] - 0.1}] [expr {$mt_y1 - 0.4}]
+
+# vdd: the pMOS row's strap out at both ends and down to the channel
+set yp [dict get $mp ymid]
+set yv [expr {$mt_y1 - 0.6}]
+set tap_vdd [expr {[dict get $mp y1] + 1.6}]
+foreach s {-1 1} {
+    stack [expr {$s * $edge}] [expr {$yp - 0.6}] [expr {$s * ($edge + 5.5)}] [expr {$yp + 0.6}] 2 5
+    rect metal5 [expr {$s * ($edge + 4.5)}] $yv [expr {$s * ($edge + 5.5)}] [expr {$tap_vdd + 0.6}]
+    set xc [lindex $chan(vdd) [expr {$s < 0 ? 0 : 1}]]
+    rect metal5 [expr {$s * ($edge + 5.5)}] [expr {$yv - 0.5}] [expr {$xc - $s * 0.15}] [expr {$yv + 0.5}]
+    down vdd $xc $yv metal5
+}
+
+# taps: vdd above the pMOS row, vss between the rows and below the nMOS row
+tap n $x0 $tap_vdd $x1 [expr {$tap_vdd + 0.6}]
+rect metal1 [expr {-$edge - 5.5}] [expr {$tap_vdd + 0.02}] [expr {$edge + 5.5}] [expr {$tap_vdd + 0.58}]
+foreach s {-1 1} {
+    stack [expr {$s * ($edge + 4.5)}] $tap_vdd [expr {$s * ($edge + 5.5)}] [expr {$tap_vdd + 0.6}] 1 5
+}
+set tap_mid [expr {[dict get $mn y1] + 1.6}]
+set tap_low [expr {$pair_n_y - 2.6}]
+foreach y [list $tap_mid $tap_low] {
+    tap p $x0 $y $x1 [expr {$y + 0.6}]
+    rect metal1 [expr {-$edge - 7.5}] [expr {$y + 0.02}] [expr {$edge + 7.5}] [expr {$y + 0.58}]
+    foreach s {-1 1} {
+        rect via1 [expr {$s * ($edge + 6.6)}] [expr {$y + 0.2}] [expr {$s * ($edge + 7.4)}] [expr {$y + 0.4}]
+    }
+}
+foreach s {-1 1} {
+    rect metal2 [expr {$s * ($edge + 6.5)}] [expr {$centre_b - 2.0}] [expr {$s * ($edge + 7.5)}] [expr {$tap_mid + 0.6}]
+    stack [expr {$s * ($edge + 6.5)}] [expr {$centre_b - 2.0}] [expr {$s * ($edge + 7.5)}] [expr {$centre_b - 0.5}] 2 5
 }
 
 # Tank bus on TopMetal2: a band along the top edge from the pairs to the columns, a bar down
 # each column and a plate over each half of the pairs. Each piece stays under the 30 um slit
 # width, and so does the largest circle that fits in each corner where they meet.
-set top_edge [expr {$column_top + 6.0}]
+set top_edge [expr {[dict get $mp y1] + 9.0}]
 set band_height 14.0
 set pair_bus_width 25.5
 foreach s {-1 1} {
-    rect metal7 [expr {$s * ($mim_x + 4)}] $column_bottom [expr {$s * ($mim_x + 30)}] $top_edge
+    rect metal7 [expr {$s * ($mim_x + 4)}] $bar_bottom [expr {$s * ($mim_x + 30)}] $top_edge
     rect metal7 [expr {$s * $pair_bus_gap}] [expr {$top_edge - $band_height}] [expr {$s * ($mim_x + 30)}] $top_edge
     rect metal7 [expr {$s * $pair_bus_gap}] $pair_bus_bottom [expr {$s * ($pair_bus_gap + $pair_bus_width)}] $top_edge
+    rect metal6 [expr {$s * ($mim_x + 4)}] $bar_bottom [expr {$s * ($mim_x + 30)}] $top_edge
+    rect via6 [expr {$s * ($mim_x + 4.6)}] [expr {$bar_bottom + 0.6}] [expr {$s * ($mim_x + 29.4)}] [expr {$top_edge - 0.6}]
 }
 
 draw_tracks
@@ -592,12 +794,14 @@ proc port_label {name layer x1 y1 x2 y2} {
     label $name FreeSans 1 0 0 0 c $layer
     port make
 }
-# coil pins midway between the pairs and the columns
+# coil pins midway between the pairs and the columns; supplies where the tail current flows
 set pin_a [expr {$pair_bus_gap + $pair_bus_width}]
 set pin_b [expr {$mim_x + 4}]
 port_label tankp metal7 -$pin_b [expr {$top_edge - 2}] -$pin_a $top_edge
 port_label tankn metal7 $pin_a [expr {$top_edge - 2}] $pin_b $top_edge
-foreach net {vdd vss ibias tail_en trim0 trim1 trim2 vtune div_run} {
+port_label vdd metal5 -0.3 [expr {$yp - 0.3}] 0.3 [expr {$yp + 0.3}]
+port_label vss metal2 -0.3 [expr {$ms_y0 + 0.65}] 0.3 [expr {$ms_y0 + 1.25}]
+foreach net {ibias tail_en trim0 trim1 trim2 vtune div_run} {
     lassign $span($net) a b
     set t $track($net)
     port_label $net metal4 [expr {$a - 0.3}] [expr {$t - 0.1}] [expr {$a + 0.3}] [expr {$t + 0.1}]
