@@ -2,11 +2,12 @@
 
 # Device sizes from cells/osc_core.sch
 # Each entry: total w (um), l (um), drawn fingers; the schematic device follows. The pairs are
-# drawn as 50 fingers of 7.5 and 5 um where the schematic has ng = 75 and 50, because the
-# interdigitated rows take fingers two at a time; the comparison checks the total width.
+# drawn as 50 fingers of 7.5 and 5.1 um where the schematic has ng = 75 and 51, because the
+# interdigitated rows take fingers two at a time. Each tank node still gets 25 drain stripes
+# in each row, and the comparison checks the total width.
 set size(pair_p) {375 0.13 50}      ;# MP1 MP2
-set size(pair_n) {250 0.13 50}      ;# MN1 MN2
-set size(varactor) {80 0.5 16}      ;# MV1 MV2
+set size(pair_n) {255 0.13 50}      ;# MN1 MN2
+set size(varactor) {130 0.35 26}    ;# MV1 MV2
 set size(tail) {50 0.25 10}         ;# MT
 set size(tail_sw) {200 0.13 40}     ;# MS
 set size(ref) {1 0.25 1}            ;# MR
@@ -88,13 +89,22 @@ proc claim {layer net x1 x2 y1 y2} {
 
 # Band of Metal4 tracks between the lower and upper device rows
 # gate_hold runs beside div_run, away from the varactor gates, because its falling edge at
-# release would otherwise couple a few millivolts onto the nearer gate.
-set band_nets {vss vdd ibias tail_en trim0 trim1 trim2 vtune gate_hold div_run tail tail_sw bias ref_sw
-    en_on en_off boost boost_b boost_late boost_sw delay delay_b nand_mid vgp vgn vgp_hold vgn_hold
-    bit0 bit1 bit2 bit0_b bit1_b bit2_b bank0p bank0n bank1p bank1n bank2p bank2n bank_bias bank_bias_sw}
+# release would otherwise couple a few millivolts onto the nearer gate. Each p-side net shares
+# its track with its n-side mirror, the one running left of the axis and the other right, and
+# the pairs lie between the vss and vdd tracks.
+set mirrored {bank0p bank0n bank1p bank1n bank2p bank2n vgp_hold vgn_hold vgp vgn}
+foreach {p n} $mirrored { set partner($n) $p }
+set band_nets [concat vss $mirrored {vdd ibias tail_en trim0 trim1 trim2 vtune gate_hold div_run
+    bias ref_sw en_on en_off boost boost_b boost_late boost_sw delay delay_b nand_mid
+    bit0 bit1 bit2 bit0_b bit1_b bit2_b bank_bias bank_bias_sw}]
 set band_bottom 0.0
 set y $band_bottom
 foreach net $band_nets {
+    if {[info exists partner($net)]} {
+        set track($net) $track($partner($net))
+        set track_width($net) $track_width($partner($net))
+        continue
+    }
     set width [expr {$net in {vss vdd} ? 2.0 : 0.4}]
     set track($net) [expr {$y + $width / 2}]
     set track_width($net) $width
@@ -144,6 +154,12 @@ proc down {net x y {from metal1}} {
 proc draw_tracks {} {
     foreach net $::band_nets {
         if {![info exists ::span($net)]} continue
+        if {[info exists ::partner($net)]} {
+            set p $::partner($net)
+            if {[lindex $::span($p) 1] > 0 || [lindex $::span($net) 0] < 0} {
+                error "shared track: $p spans $::span($p), $net spans $::span($net)"
+            }
+        }
         lassign $::span($net) a b
         set t $::track($net); set h [expr {$::track_width($net) / 2}]
         rect metal4 [expr {$a - 0.3}] [expr {$t - $h}] [expr {$b + 0.3}] [expr {$t + $h}]
@@ -153,7 +169,7 @@ proc draw_tracks {} {
 # Multi-finger MOS: seq alternates source/drain nets and gate nets, poly vertical.
 # Gate nets join a poly bar below (bot) or above (top) the diffusion; "dummy" ties the
 # end finger to the outer stripe. Returns the stripes {net x} and the bar positions.
-set bar_reach 0
+set bar_reach none
 proc mos {type x0 y0 wf l seq {bot ""} {top ""}} {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
@@ -201,7 +217,8 @@ proc mos {type x0 y0 wf l seq {bot ""} {top ""}} {
     dict for {side ends} $bars {
         lassign $ends a b
         set a [expr {$a - 0.2}]; set b [expr {$b + 0.2}]
-        if {$::bar_reach} { set a [expr {$x0 - 1.0}] }
+        if {$::bar_reach eq "left"} { set a [expr {$x0 - 1.0}] }
+        if {$::bar_reach eq "right"} { set b [expr {$x1 + 1.0}] }
         set yb [expr {$side eq "bot" ? $y0 - 0.78 : $y1 + 0.78}]
         rect poly $a [expr {$yb - 0.18}] $b [expr {$yb + 0.18}]
         rect pc [expr {$a + 0.1}] [expr {$yb - 0.08}] [expr {$b - 0.1}] [expr {$yb + 0.08}]
@@ -398,12 +415,15 @@ proc fingers {nf d g s} {
 
 # One row of small devices in well groups. Direction up: diffusion tops at y, gates on a
 # bar below, taps above, every stripe up to the band on Metal3. Direction down: diffusion
-# bottoms at y, gates above, taps below, every stripe down to the band on Metal5.
+# bottoms at y, gates above, taps below, every stripe down to the band on Metal5. A flipped
+# group is drawn as the mirror image: each device turned over, its gate riser on its right.
 proc row {dir x y groups} {
-    set ::bar_reach 1
     foreach group $groups {
-        lassign $group type tapnet devices
+        lassign $group type tapnet devices flip
+        set flip [expr {$flip eq "flip"}]
+        set ::bar_reach [expr {$flip ? "right" : "left"}]
         set gx0 $x
+        if {$flip} { set x [expr {$x + 1.2}] }
         set ytops {}
         foreach entry $devices {
             set kind [lindex $entry 0]
@@ -415,20 +435,28 @@ proc row {dir x y groups} {
             lassign $entry name d g s mode
             lassign $::size($name) w l nf
             set wf [expr {double($w) / $nf}]
-            set x [expr {$x + 1.2}]
+            set seq [fingers $nf $d $g $s]
+            if {$flip} {
+                set seq [lreverse $seq]
+                set xg [expr {$x + ($nf + 1) * 0.4 + $nf * $l + 0.7}]
+            } else {
+                set x [expr {$x + 1.2}]
+                set xg [expr {$x - 0.7}]
+            }
             if {$dir eq "up"} {
-                set dev [mos $type $x [expr {$y - $wf}] $wf $l [fingers $nf $d $g $s] $g]
+                set dev [mos $type $x [expr {$y - $wf}] $wf $l $seq $g]
                 set yt [expr {$y - 0.25}]
                 lassign [dict get $dev bars bot] a b yb
-                up $g [expr {$x - 0.7}] $yb
+                up $g $xg $yb
             } else {
-                set dev [mos $type $x $y $wf $l [fingers $nf $d $g $s] "" $g]
+                set dev [mos $type $x $y $wf $l $seq "" $g]
                 set yt [expr {$y + 0.25}]
                 lassign [dict get $dev bars top] a b yb
-                down $g [expr {$x - 0.7}] $yb
+                down $g $xg $yb
                 lappend ytops [dict get $dev y1]
             }
             set x [dict get $dev x1]
+            if {$flip} { set x [expr {$x + 1.2}] }
             if {$mode eq "strap"} {
                 # Drain and source on Metal2 straps with one riser each, because a riser per
                 # stripe couples drain to source along the whole way up to the band
@@ -447,21 +475,22 @@ proc row {dir x y groups} {
                 $dir $net $xs $yt
             }
         }
-        set gx1 [expr {$x + 1.2}]
+        set gx1 [expr {$flip ? $x : $x + 1.2}]
+        set xt [expr {$flip ? $gx0 + 0.6 : $gx1 - 0.4}]
         if {$dir eq "up"} {
             tap [expr {$type eq "n" ? "p" : "n"}] [expr {$gx0 + 0.2}] [expr {$y + 1.0}] $gx1 [expr {$y + 1.6}]
-            up $tapnet [expr {$gx1 - 0.4}] [expr {$y + 1.3}]
+            up $tapnet $xt [expr {$y + 1.3}]
             if {$type eq "p"} {
                 rect nwell [expr {$gx0 - 0.3}] [expr {$y - 7.0}] [expr {$gx1 + 0.3}] [expr {$y + 2.0}]
             }
         } else {
             tap [expr {$type eq "n" ? "p" : "n"}] [expr {$gx0 + 0.2}] [expr {$y - 1.6}] $gx1 [expr {$y - 1.0}]
-            down $tapnet [expr {$gx1 - 0.4}] [expr {$y - 1.3}]
+            down $tapnet $xt [expr {$y - 1.3}]
             rect nwell [expr {$gx0 - 0.3}] [expr {$y - 2.0}] [expr {$gx1 + 0.3}] [expr {[tcl::mathfunc::max {*}$ytops] + 1.5}]
         }
         set x [expr {$gx1 + 3.5}]
     }
-    set ::bar_reach 0
+    set ::bar_reach none
     return $x
 }
 
@@ -470,9 +499,10 @@ set column_inner 34.0
 set mim_x 46.0
 
 # Riser channel on the axis: Metal5 lines from the pairs and the MIM rows down to the band.
-# Single nets sit on the axis, paired nets at mirrored places.
-set channel {bias -1.5 en_on -0.9 bit2 -0.3 bit1 0.3 bit0 0.9 vtune 1.5
-    bank2p -2.1 bank2n 2.1 bank1p -2.7 bank1n 2.7 bank0p -3.3 bank0n 3.3 vdd -3.9 vdd 3.9 vss -4.5 vss 4.5}
+# Single nets sit on the axis between two vdd lines, which shield the paired nets at mirrored
+# places outside them, so that each bank net has the same neighbours as its mirror.
+set channel {bias -1.5 en_on -0.9 bit2 -0.3 bit1 0.3 bit0 0.9 vtune 1.5 vdd -2.1 vdd 2.1
+    bank2p -2.7 bank2n 2.7 bank1p -3.3 bank1n 3.3 bank0p -3.9 bank0n 3.9 vss -4.5 vss 4.5}
 set channel_edge 5.6
 foreach {net x} $channel { lappend chan($net) $x }
 
@@ -485,12 +515,13 @@ proc bank_side {side bits} {
     }
     return $devices
 }
-set lower {}
-lappend lower [list n vss [list [list res xres [lindex $res_gate 0] [lindex $res_gate 1] [lindex $res_gate 2] vgp vss] \
+set lower_left {}
+lappend lower_left [list n vss [list [list res xres [lindex $res_gate 0] [lindex $res_gate 1] [lindex $res_gate 2] vgp vss] \
     [list res pres [lindex $res_filter 0] [lindex $res_filter 1] 1 vgp vgp_hold]]]
-lappend lower [list n vss [concat [list [list hold_sw vgp_hold gate_hold vss]] [bank_side p {2 1 0}]]]
-lappend lower [list p vdd [list {pull bank2p bit2 bank_bias} {pull bank1p bit1 bank_bias} {pull bank0p bit0 bank_bias}]]
-lappend lower [list n vss [list \
+lappend lower_left [list n vss [concat [list [list hold_sw vgp_hold gate_hold vss]] [bank_side p {2 1 0}]] flip]
+lappend lower_left [list p vdd [list {pull bank2p bit2 bank_bias} {pull bank1p bit1 bank_bias} {pull bank0p bit0 bank_bias}] flip]
+set lower_middle {}
+lappend lower_middle [list n vss [list \
     {drv_a_n bit2_b trim2 vss} {drv_b_n bit2 bit2_b vss} {drv_a_n bit1_b trim1 vss} {drv_b_n bit1 bit1_b vss} \
     {drv_a_n bit0_b trim0 vss} {drv_b_n bit0 bit0_b vss} \
     {ref bias bias ref_sw} {ref_sw ref_sw en_on vss} \
@@ -498,12 +529,13 @@ lappend lower [list n vss [list \
     {inv1_n en_off tail_en vss} {inv2_n en_on en_off vss} {inv3_n delay_b delay vss} \
     {nand_n boost_b en_on nand_mid} {nand_n nand_mid delay_b vss} {inv4_n boost boost_b vss} \
     {inv5_n boost_late boost vss} {hold_n gate_hold div_run vss} {bias_en bank_bias_sw en_on vss}] ]
-lappend lower [list n vss [list [list res pres [lindex $res_delay 0] [lindex $res_delay 1] 1 en_on delay] \
+lappend lower_middle [list n vss [list [list res pres [lindex $res_delay 0] [lindex $res_delay 1] 1 en_on delay] \
     [list res xres [lindex $res_bias_up 0] [lindex $res_bias_up 1] 1 vdd bank_bias] \
     [list res xres [lindex $res_bias_down 0] [lindex $res_bias_down 1] 1 bank_bias bank_bias_sw]]]
-lappend lower [list p vdd [list {pull bank0n bit0 bank_bias} {pull bank1n bit1 bank_bias} {pull bank2n bit2 bank_bias}]]
-lappend lower [list n vss [concat [bank_side n {0 1 2}] [list [list hold_sw vgn_hold gate_hold vss]]]]
-lappend lower [list n vss [list [list res pres [lindex $res_filter 0] [lindex $res_filter 1] 1 vgn_hold vgn] \
+set lower_right {}
+lappend lower_right [list p vdd [list {pull bank0n bit0 bank_bias} {pull bank1n bit1 bank_bias} {pull bank2n bit2 bank_bias}]]
+lappend lower_right [list n vss [concat [bank_side n {0 1 2}] [list [list hold_sw vgn_hold gate_hold vss]]]]
+lappend lower_right [list n vss [list [list res pres [lindex $res_filter 0] [lindex $res_filter 1] 1 vgn_hold vgn] \
     [list res xres [lindex $res_gate 0] [lindex $res_gate 1] [lindex $res_gate 2] vss vgn]]]
 
 # Measure a row, then draw it
@@ -517,9 +549,38 @@ proc measure {dir y groups} {
     array set ::span $spans
     return $width
 }
-set lower_width [measure up -3.0 $lower]
-puts "lower row: $lower_width um"
-row up [expr {-$lower_width / 2}] -3.0 $lower
+# The logic in the middle, centred on the axis; the two outer parts mirrored about it
+set middle_width [measure up -3.0 $lower_middle]
+set side_width [measure up -3.0 $lower_right]
+set middle_x [expr {(3.5 - $middle_width) / 2}]
+row up [expr {$middle_x - $side_width}] -3.0 $lower_left
+row up $middle_x -3.0 $lower_middle
+row up [expr {$middle_x + $middle_width}] -3.0 $lower_right
+puts "lower row: [expr {2 * $side_width + $middle_width - 3.5}] um"
+
+# Delay MIM on the axis under the logic: bottom plate up to the vss track on Metal4, top
+# plate out on TopMetal1 to a Metal5 riser beside it
+proc delay_mim {top} {
+    lassign $::mim_delay w l
+    set h [expr {($w + 1.2) / 2}]
+    set bottom [expr {$top - $l - 1.2}]
+    rect metal5 -$h $bottom $h $top
+    rect mimcap [expr {0.6 - $h}] [expr {$bottom + 0.6}] [expr {$h - 0.6}] [expr {$top - 0.6}]
+    rect mimcc [expr {1.2 - $h}] [expr {$bottom + 1.2}] [expr {$h - 1.2}] [expr {$top - 1.2}]
+    rect metal6 [expr {0.6 - $h}] [expr {$bottom + 0.6}] [expr {$h - 0.6}] [expr {$top - 0.6}]
+    rect metal4 -0.6 [expr {$top - 1.4}] 0.6 $::track(vss)
+    rect via4 -0.5 [expr {$top - 1.3}] 0.5 [expr {$top - 0.2}]
+    set yc [expr {($top + $bottom) / 2}]
+    set xd [expr {$h + 1.2}]
+    rect metal6 [expr {$h - 0.6}] [expr {$yc - 1.0}] [expr {$xd + 0.9}] [expr {$yc + 1.0}]
+    rect metal5 [expr {$xd - 0.9}] [expr {$yc - 0.9}] [expr {$xd + 0.9}] [expr {$yc + 0.9}]
+    rect via5 [expr {$xd - 0.5}] [expr {$yc - 0.5}] [expr {$xd + 0.5}] [expr {$yc + 0.5}]
+    set t $::track(delay)
+    rect metal5 [expr {$xd - 0.15}] $yc [expr {$xd + 0.15}] [expr {$t + 0.25}]
+    rect via4 [expr {$xd - 0.1}] [expr {$t - 0.1}] [expr {$xd + 0.1}] [expr {$t + 0.1}]
+    claim metal5 delay [expr {$xd - 0.15}] [expr {$xd + 0.15}] $yc [expr {$t + 0.25}]
+    span delay $xd
+}
 
 # Upper row: logic and bias pMOS in two halves beside the channel
 set upper_left [list [list p vdd {
@@ -533,6 +594,7 @@ set upper_y [expr {$band_top + 3.0}]
 set left_width [expr {[measure down $upper_y $upper_left] - 3.5}]
 row down [expr {-$channel_edge - 0.6 - $left_width}] $upper_y $upper_left
 row down [expr {$channel_edge + 0.6}] $upper_y $upper_right
+delay_mim -12.0
 
 # Tank MIM rows
 # Each row holds a MIM on each side with its top plate on the column's tank bar and its bottom
@@ -645,22 +707,20 @@ proc centre_middle {y0 y1} {
     return [list $sa $sb]
 }
 
-# Column slots from the bottom: gate filter MIMs and the delay MIM on lanes, then the tank rows
+# Column slots from the bottom: gate filter MIMs on lanes, then the tank rows
 set column_bottom [expr {$upper_y + 8.0}]
 proc slot {l} { return [expr {$l + 3.2}] }
 set y $column_bottom
 
 # The gate straps take the innermost lanes, because they pass the filter MIMs' tabs
 set gate_slot $y
-set y [expr {$y + [slot [lindex $mim_hold 1]] + [slot [lindex $mim_delay 1]]}]
+set y [expr {$y + [slot [lindex $mim_hold 1]]}]
 set gate_y $y
 lassign $mim_gate gw gl
 set vgp_lane [lane_x left]
 set vgn_lane [lane_x right]
-set hold_y [expr {$gate_slot + [slot [lindex $mim_delay 1]]}]
-mim left $mim_x [expr {$hold_y + 1.0}] {*}$mim_hold vss vgp_hold
-mim right $mim_x [expr {$hold_y + 1.0}] {*}$mim_hold vss vgn_hold
-mim right $mim_x [expr {$gate_slot + 1.0}] {*}$mim_delay vss delay
+mim left $mim_x [expr {$gate_slot + 1.0}] {*}$mim_hold vss vgp_hold
+mim right $mim_x [expr {$gate_slot + 1.0}] {*}$mim_hold vss vgn_hold
 # The tank bar keeps TopMetal1 spacing from the filter MIM's top plate below it
 set bar_bottom [expr {$gate_y + 0.6}]
 
@@ -723,10 +783,12 @@ rect via3 0.3 [expr {$centre_b - 1.4}] 1.1 [expr {$centre_b - 0.3}]
 # Cross-coupled pairs: the pMOS row puts tankp above its source strap, the nMOS row below
 set pair_bus_gap 2.5
 set pair_bus_bottom 1e9
-set pair_n_y [expr {$mt_y1 + 3.0}]
+# The nMOS row sits well clear of MT's drain strap, which would otherwise load its lower
+# plate (tankp) with some 12 fF more than the upper one (tankn)
+set pair_n_y [expr {$mt_y1 + 6.0}]
 set pair_p_y [expr {$pair_n_y + 12.0}]
 set mn [pair_row n $pair_n_y $size(pair_n) tail tankp tankn 0.0 1.2]
-set mp [pair_row p $pair_p_y $size(pair_p) vdd tankn tankp 0.0 5.0]
+set mp [pair_row p $pair_p_y $size(pair_p) vdd tankn tankp 0.0 1.2]
 set x0 [dict get $mp x0]; set x1 [dict get $mp x1]
 set edge [expr {max($x1, $row_half)}]
 rect nwell [expr {$x0 - 1.5}] [expr {$pair_p_y - 2.5}] [expr {$x1 + 1.5}] [expr {[dict get $mp y1] + 2.6}]
