@@ -673,8 +673,9 @@ proc varactor_middle {y0 y1} {
         set dx0 [expr {$s < 0 ? -$gap - $width : $gap}]
         set dev [mos p $dx0 $dy0 $wf $l [fingers $nf vtune $net vtune] $net]
         lassign [dict get $dev bars bot] a b yb
+        # Gate bar taken up on a stack 1.3 um tall for two rows of cuts from Via2 up
         rect via1 [expr {$a + 0.15}] [expr {$yb - 0.1}] [expr {$b - 0.15}] [expr {$yb + 0.1}]
-        stack [expr {$a + 0.05}] [expr {$yb - 0.25}] [expr {$b - 0.05}] [expr {$yb + 0.25}] 2 5
+        stack [expr {$a + 0.05}] [expr {$yb - 1.05}] [expr {$b - 0.05}] [expr {$yb + 0.25}] 2 5
         lappend devs $dev
     }
     lassign [strap $y0 $y1 [expr {$gap + 0.2}]] sa sb
@@ -754,10 +755,11 @@ proc tail_device {name d g s y0} {
     set dx0 [expr {-$width / 2}]
     set dev [mos n $dx0 $y0 $wf $l [fingers $nf $d $g $s] $g]
     set dx1 [dict get $dev x1]; set y1 [dict get $dev y1]
-    rect metal2 $dx0 [expr {$y1 - 1.6}] $dx1 [expr {$y1 - 0.3}]
-    stripe_vias $dev $d [expr {$y1 - 1.5}] [expr {$y1 - 0.4}]
-    rect metal2 $dx0 [expr {$y0 + 0.3}] $dx1 [expr {$y0 + 1.6}]
-    stripe_vias $dev $s [expr {$y0 + 0.4}] [expr {$y0 + 1.5}]
+    # Straps 2 um tall, so that each stripe takes four Via1 cuts of the tail current
+    rect metal2 $dx0 [expr {$y1 - 2.3}] $dx1 [expr {$y1 - 0.3}]
+    stripe_vias $dev $d [expr {$y1 - 2.2}] [expr {$y1 - 0.4}]
+    rect metal2 $dx0 [expr {$y0 + 0.3}] $dx1 [expr {$y0 + 2.3}]
+    stripe_vias $dev $s [expr {$y0 + 0.4}] [expr {$y0 + 2.2}]
     lassign [dict get $dev bars bot] a b yb
     set xg [lindex $::chan($g) 0]
     rect via1 [expr {$xg - 0.1}] [expr {$yb - 0.1}] [expr {$xg + 0.1}] [expr {$yb + 0.1}]
@@ -771,13 +773,13 @@ set ms_y0 [dict get $ms y0]; set ms_y1 [dict get $ms y1]
 set mt_y0 [dict get $mt y0]; set mt_y1 [dict get $mt y1]
 
 # tail_sw from MT's source strap down to MS's drain strap
-rect metal3 -0.9 [expr {$ms_y1 - 1.6}] [expr {[dict get $mt x1] - 0.5}] [expr {$mt_y0 + 1.6}]
-rect via2 -0.8 [expr {$ms_y1 - 1.5}] [expr {[dict get $mt x1] - 0.6}] [expr {$ms_y1 - 0.4}]
-rect via2 -0.8 [expr {$mt_y0 + 0.4}] [expr {[dict get $mt x1] - 0.6}] [expr {$mt_y0 + 1.5}]
+rect metal3 -0.9 [expr {$ms_y1 - 2.3}] [expr {[dict get $mt x1] - 0.5}] [expr {$mt_y0 + 2.3}]
+stack -0.9 [expr {$ms_y1 - 2.3}] [expr {[dict get $ms x1] - 0.5}] [expr {$ms_y1 - 0.3}] 2 3
+stack -0.9 [expr {$mt_y0 + 0.3}] [expr {[dict get $mt x1] - 0.5}] [expr {$mt_y0 + 2.3}] 2 3
 
 # vss from MS's source strap down to the centring straps' Metal4
-rect metal3 0.2 [expr {$centre_b - 1.5}] 1.2 [expr {$ms_y0 + 1.6}]
-rect via2 0.3 [expr {$ms_y0 + 0.4}] 1.1 [expr {$ms_y0 + 1.5}]
+rect metal3 0.2 [expr {$centre_b - 1.5}] 1.2 [expr {$ms_y0 + 2.3}]
+rect via2 0.3 [expr {$ms_y0 + 0.4}] 1.1 [expr {$ms_y0 + 2.2}]
 rect via3 0.3 [expr {$centre_b - 1.4}] 1.1 [expr {$centre_b - 0.3}]
 
 # Cross-coupled pairs: the pMOS row puts tankp above its source strap, the nMOS row below
@@ -799,8 +801,7 @@ foreach s {-1 1} {
     stack [expr {$s * $edge}] [expr {$yn - 0.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 5
     stack [expr {$s * ($edge + 1.0)}] [expr {$mt_y1 - 1.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 4
 }
-stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.6}] [expr {$edge + 3.0}] [expr {$mt_y1 + 1.4}] 3 4
-rect via2 [expr {[dict get $mt x0] + 0.1}] [expr {$mt_y1 - 1.5}] [expr {[dict get $mt x1] - 0.1}] [expr {$mt_y1 - 0.4}]
+stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.6}] [expr {$edge + 3.0}] [expr {$mt_y1 + 1.4}] 2 4
 
 # vdd: the pMOS row's strap out at both ends and down to the channel
 set yp [dict get $mp ymid]
