@@ -801,7 +801,7 @@ foreach s {-1 1} {
     stack [expr {$s * $edge}] [expr {$yn - 0.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 5
     stack [expr {$s * ($edge + 1.0)}] [expr {$mt_y1 - 1.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 4
 }
-stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.6}] [expr {$edge + 3.0}] [expr {$mt_y1 + 1.4}] 2 4
+stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.6}] [expr {$edge + 3.0}] [expr {$mt_y1 + 2.0}] 2 4
 
 # vdd: the pMOS row's strap out at both ends and down to the channel
 set yp [dict get $mp ymid]
