@@ -748,18 +748,36 @@ set y [expr {$y + [slot $cl]}]
 set column_top $y
 
 # Tail devices above the centring row: MS, then MT, both on the axis
-proc tail_device {name d g s y0} {
+proc tail_device {name d g s y0 {islands 0}} {
     lassign $::size($name) w l nf
     set wf [expr {double($w) / $nf}]
     set width [expr {($nf + 1) * 0.4 + $nf * $l}]
     set dx0 [expr {-$width / 2}]
     set dev [mos n $dx0 $y0 $wf $l [fingers $nf $d $g $s] $g]
     set dx1 [dict get $dev x1]; set y1 [dict get $dev y1]
-    # Straps 2 um tall, so that each stripe takes four Via1 cuts of the tail current
-    rect metal2 $dx0 [expr {$y1 - 2.3}] $dx1 [expr {$y1 - 0.3}]
-    stripe_vias $dev $d [expr {$y1 - 2.2}] [expr {$y1 - 0.4}]
-    rect metal2 $dx0 [expr {$y0 + 0.3}] $dx1 [expr {$y0 + 2.3}]
-    stripe_vias $dev $s [expr {$y0 + 0.4}] [expr {$y0 + 2.2}]
+    if {$islands} {
+        # Each stripe under a Metal2 island of its own with Via1 along most of it: the drain
+        # islands join a Metal2 strap at the top, the source islands a Metal3 plate below it
+        rect metal2 $dx0 [expr {$y1 - 1.3}] $dx1 [expr {$y1 - 0.3}]
+        rect metal3 $dx0 [expr {$y0 + 0.3}] $dx1 [expr {$y1 - 1.55}]
+        foreach stripe [dict get $dev stripes] {
+            lassign $stripe net x
+            if {$net eq $d} {
+                rect metal2 [expr {$x - 0.13}] [expr {$y0 + 0.3}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
+                rect via1 [expr {$x - 0.1}] [expr {$y0 + 0.4}] [expr {$x + 0.1}] [expr {$y1 - 0.4}]
+            } else {
+                rect metal2 [expr {$x - 0.13}] [expr {$y0 + 0.3}] [expr {$x + 0.13}] [expr {$y1 - 1.55}]
+                rect via1 [expr {$x - 0.1}] [expr {$y0 + 0.4}] [expr {$x + 0.1}] [expr {$y1 - 1.65}]
+                rect via2 [expr {$x - 0.1}] [expr {$y0 + 0.4}] [expr {$x + 0.1}] [expr {$y1 - 1.65}]
+            }
+        }
+    } else {
+        # Straps 2 um tall, so that each stripe takes four Via1 cuts of the tail current
+        rect metal2 $dx0 [expr {$y1 - 2.3}] $dx1 [expr {$y1 - 0.3}]
+        stripe_vias $dev $d [expr {$y1 - 2.2}] [expr {$y1 - 0.4}]
+        rect metal2 $dx0 [expr {$y0 + 0.3}] $dx1 [expr {$y0 + 2.3}]
+        stripe_vias $dev $s [expr {$y0 + 0.4}] [expr {$y0 + 2.2}]
+    }
     lassign [dict get $dev bars bot] a b yb
     set xg [lindex $::chan($g) 0]
     rect via1 [expr {$xg - 0.1}] [expr {$yb - 0.1}] [expr {$xg + 0.1}] [expr {$yb + 0.1}]
@@ -768,14 +786,13 @@ proc tail_device {name d g s y0} {
     return $dev
 }
 set ms [tail_device tail_sw tail_sw en_on vss [expr {$column_top + 2.0}]]
-set mt [tail_device tail tail bias tail_sw [expr {[dict get $ms y1] + 2.2}]]
+set mt [tail_device tail tail bias tail_sw [expr {[dict get $ms y1] + 2.2}] 1]
 set ms_y0 [dict get $ms y0]; set ms_y1 [dict get $ms y1]
 set mt_y0 [dict get $mt y0]; set mt_y1 [dict get $mt y1]
 
 # tail_sw from MT's source strap down to MS's drain strap
 rect metal3 -0.9 [expr {$ms_y1 - 2.3}] [expr {[dict get $mt x1] - 0.5}] [expr {$mt_y0 + 2.3}]
 stack -0.9 [expr {$ms_y1 - 2.3}] [expr {[dict get $ms x1] - 0.5}] [expr {$ms_y1 - 0.3}] 2 3
-stack -0.9 [expr {$mt_y0 + 0.3}] [expr {[dict get $mt x1] - 0.5}] [expr {$mt_y0 + 2.3}] 2 3
 
 # vss from MS's source strap down to the centring straps' Metal4
 rect metal3 0.2 [expr {$centre_b - 1.5}] 1.2 [expr {$ms_y0 + 2.3}]
@@ -801,7 +818,7 @@ foreach s {-1 1} {
     stack [expr {$s * $edge}] [expr {$yn - 0.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 5
     stack [expr {$s * ($edge + 1.0)}] [expr {$mt_y1 - 1.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 4
 }
-stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.6}] [expr {$edge + 3.0}] [expr {$mt_y1 + 2.0}] 2 4
+stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.3}] [expr {$edge + 3.0}] [expr {$mt_y1 + 2.0}] 2 4
 
 # vdd: the pMOS row's strap out at both ends and down to the channel
 set yp [dict get $mp ymid]
