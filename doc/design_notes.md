@@ -675,3 +675,105 @@ bench at 354 s, so none exceeded 10 minutes. The wake-up bench used 5764 CPU-sec
 runs. The faults took twice as long as in the first run because the threshold_resistor_slip fault
 now runs the detector bench with five mismatch samples at each of the three corners (16 runs,
 about 22 minutes from its first to its last log). The 30-minute aim is missed by 31 minutes.
+
+## Tank current paths
+The first drawing fed each tank MIM's bottom plate through a 0.3 um Metal5 line and one Via4
+cut, about 66 ohm against the centring MIM's 44 ohm of reactance. Every bottom plate now leaves
+on a Metal5 strap as tall as the MIM (28 um at most, under the slit width) that runs to the
+axis, where a via array takes it to what it feeds:
+- the bank MIMs' straps reach their switch, which sits on the axis between its two MIMs, through
+  a Metal2 to Metal4 stack;
+- the centring MIMs' straps meet on a Metal4 bar across the axis, so the differential current
+  never leaves the row, and the bar is tied to MS's source, where the vss port is;
+- the gate MIMs' straps cover their varactors, which sit beside the axis, and drop onto each gate
+  bar through a stack 1.3 um tall.
+
+The series resistance of each path is counted below, from the MIM's centre to the coil pin on
+the top side and to the device's stripes on the bottom side. Sheet and cut resistances are the
+typical values of Magic's extraction rules for the kit (`libs.tech/magic/ihp-sg13g2-extract.tech`):
+Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq and TopMetal2 0.011
+ohm/sq, Via1 to Via4 9 ohm a cut, TopVia2 1.1 ohm, contact 17 ohm and poly contact 15 ohm. Its
+high-end variant is about 1.2 times higher for metal and 2.2 times for cuts. Squares come from the
+script's dimensions. Cut counts were read from the GDS with KLayout. Current that enters a plate,
+strap or stripe evenly along its length is counted as a third of its end-to-end resistance. The
+MIM is taken at 1.5 fF/um2 and Q = X / R at 2.5 GHz.
+
+| Path, one side | Main pieces | R (ohm) | C | X (ohm) | Q |
+|---|---|---|---|---|---|
+| CCP, centring | strap 1.44 sq of Metal5 0.127, 348 Via4 0.026, half the axis bar 0.026, plate 0.028, TopMetal1 and 2 to the pin 0.034 | 0.24 | 1.50 pF | 42.5 | 176 |
+| CB2P, bank bit 2 | strap 3.68 sq of Metal5 0.324, 60 Via4 0.150, 24 Via1 0.375, 104 contacts 0.163, plate 0.104, device strap 0.094, stripes 0.083, top 0.041 | 1.36 | 573 fF | 111 | 82 |
+| CB1P, bank bit 1 | strap 0.324, 54 Via4 0.167, 15 Via1 0.600, 55 contacts 0.309, rest 0.30 | 1.70 | 286 fF | 222 | 131 |
+| CB0P, bank bit 0 | strap 0.324, 48 Via4 0.188, 9 Via1 1.000, 30 contacts 0.567, rest 0.31 | 2.39 | 143 fF | 445 | 186 |
+| CGP, varactor gate | strap 1.42 sq of Metal5 0.125, 94 cuts each of Via4 to Via2 0.287, 47 Via1 0.191, 57 poly contacts 0.263, rest 0.083 | 0.95 | 2.50 pF | 25.5 | 27 |
+
+The bank and centring MIMs hold Q of 82 or more, over the 50 they need. The gate MIM's path is
+counted against its own capacitor as asked, but its current is set by the varactor in series
+with it (about 0.33 pF, 190 ohm), against which the same 0.95 ohm is a Q of about 200. The bank
+switch's own resistance is not counted: it is the design's. The bank figures hold for the MIM
+sizes of this drawing and scale with the reactance when the bank is re-balanced.
+
+The pairs' supply and tail carry the DC tail current, 2.35 mA at tt. Each row's source strap
+runs the full row on Metal2 to Metal5, 1.2 um tall. The vdd port sits at the middle of the pMOS
+row's strap. The nMOS row's strap leaves at both ends and comes down a Metal2 to Metal4 stack 2 um
+wide on each side to a bar 3.3 um tall over MT's drain. MT has a Metal2 island along each stripe
+(ten Via1 cuts a drain stripe) because a strap at the end of a 5 um finger takes only four.
+
+| Path | Pieces | R (ohm) | Drop at 2.35 mA |
+|---|---|---|---|
+| vdd port to the pMOS sources | strap 0.083, 106 Via1 0.085, contacts 0.015 | 0.18 | 0.43 mV |
+| nMOS sources to MT's drain | strap 0.083, 106 Via1 0.085, row exits and stacks 0.106, bar 0.115, 50 Via1 on MT 0.180 | 0.57 | 1.34 mV |
+| MT's source through MS to the vss port | 42 Via1 and 42 Via2 on MT 0.43, Metal3 link 0.11, MS's cuts and strap 0.40 | 0.94 | 2.2 mV |
+
+Both straps of the pairs stay under 2 mV. The last row is the tail devices' own access and is
+given for the headroom at ss_cold. These are hand counts on the drawn geometry, not a simulation.
+The straps are on the Metal2 to Metal5 stack, not on the top metals, because TopMetal1 and
+TopMetal2 over the rows carry the tank plates and the tank bus.
+
+## Narrow via stacks left the risers open
+The first extraction of the redrawn core matched nothing on the bank and bit nets, the tail or the
+mirror's gate. The stack helper set every via 0.1 um inside its metal, so on the 0.3 um risers of
+the axis channel each Via1 to Via4 was 0.1 um wide, and Magic wrote no cut for it ("no room for
+contacts"). The inset now shrinks so that each via keeps its least size.
+
+## A TopVia2 array too short for one cut
+The nMOS pair row's lower tank plate (tankp) had TopMetal1 only 2.54 um tall. With the TopVia2
+array inset 0.35 um from it, Magic found no room for a 0.9 um cut and its enclosure, and the row's
+tankp stripes were left off the tank bus. The inset is now 0.3 um.
+
+## The pMOS pair's well tap
+After those fixes the pMOS pair's n-well was still a net of its own. Its tap strip's Metal1 met
+the Metal1 run out to the supply riser only over its last 0.02 um, and the extraction did not join
+them (a Metal1 painted across the whole strip did). The tap's Metal1 now runs as one strip from
+riser to riser, for the two vss taps of the nMOS row as well.
+
+## Rule findings on the redraw
+The kit's deck (signoff's drc) found three faults in the redraw, all mended in the script:
+- Metal4 notches (M4.b) where a bank riser's pad stood 0.09 um from its own side stack; the pad
+  is now joined to the stack.
+- Via2 spacing (V2.b) where the switch strap's via array met the side stack's and Magic cut the
+  union in two arrays; the strap's vias now stop at the device.
+- TopMetal1 spacing (TM1.b) of 1.60 um between a gate filter MIM's top plate and the tank bar
+  above it; the bar starts 0.6 um higher.
+
+## Mirror imbalance of the first redraw
+Summing the extracted core's capacitances for each net and comparing each p-side net with its
+n-side mirror (signoff extract, then a short script over the netlist) showed where the redraw was
+still lopsided:
+- In the axis channel, bank2p ran beside bias and bank2n beside vtune, 22 fF against 13 fF. The
+  single nets now sit in the middle between two vdd lines, and the paired nets outside them.
+- In the lower row the bank pulls were placed in reverse order on the p side but not turned
+  over, so each pull's gate riser ran beside the neighbouring bit's drain riser on one side only
+  (7 fF between bank1n and bit2, 0.3 fF between bank1p and bit2). The p-side groups are now drawn
+  as the mirror image of the n-side ones, each device turned over, and the row's middle part is
+  centred on the axis. In the track band, each p-side net shares its track with its n-side mirror.
+- MT's drain bar ran 0.6 um under the nMOS row's lower plate (tankp), 12 fF more to the tail than
+  the upper plate (tankn). The row moved 3 um up. The pMOS row's upper plate (tankp) had 5 um more
+  TopMetal1 than its lower one, and both rows now grow their upper plate by the same 1.2 um.
+- The delay MIM sat in the n column only. It now sits on the axis under the lower row's logic.
+
+After these changes the largest difference between a tank or bank net and its mirror, towards any
+other net, is 4.1 fF (tankp 71.0 fF and tankn 66.9 fF to the tail), then 3.4 fF to vss and 2.6 fF
+to vdd. Each tank node's plates are the upper plate
+of one row and the lower plate of the other, and the rows' surroundings above and below differ (the
+vdd tap above the pMOS row, MT and a vss tap below the nMOS row), which leaves this remainder. The
+bank nets differ by 0.6 fF or less.
