@@ -56,11 +56,11 @@ C {lab_pin.sym} 1020 30 0 1 {name=l123 lab=vtune}
 C {lab_pin.sym} 1020 0 0 1 {name=l124 lab=vtune}
 
 T {centring MIM} 1200 -100 0 0 0.3 0.3 {}
-T {1.5 pF each side: code 0 above 2.5 GHz at ss_cold with the drawn tank wiring, code 7 below 2.3 GHz at ff_hot} 1180 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCP model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+T {1.46 pF each side: code 0 above 2.5 GHz at ss_cold and code 7 below 2.3 GHz at ff_hot with the drawn tank wiring, about 20 MHz of margin each} 1180 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCP model=cap_cmim w=31.2e-6 l=31.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l125 lab=tankp}
 C {lab_pin.sym} 1200 30 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN model=cap_cmim w=31.2e-6 l=31.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l127 lab=tankn}
 C {lab_pin.sym} 1300 30 0 0 {name=l128 lab=vss}
 

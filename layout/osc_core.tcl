@@ -43,7 +43,7 @@ set size(bank_sw0) {18 0.13 5}
 set size(bank_sw1) {36 0.13 9}
 set size(bank_sw2) {72 0.13 15}
 # MIMs, w l (um): CCP CCN, CB0 to CB2, CD, CGP CGN
-set mim_centre {31.6 31.6}
+set mim_centre {31.2 31.2}
 set mim_bank {{9.77 9.77} {19.54 9.77} {39.08 9.77}}
 set mim_delay {6.6 6.6}
 set mim_gate {40.8 40.8}

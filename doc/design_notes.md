@@ -712,7 +712,8 @@ with it (about 0.33 pF, 190 ohm), against which the same 0.95 ohm is a Q of abou
 switch's own resistance is not counted: it is the design's. The bank figures hold for the MIM
 sizes of this drawing and scale with the reactance when the bank is re-balanced.
 
-The pairs' supply and tail carry the DC tail current, 2.35 mA at tt. Each row's source strap
+The pairs' supply and tail carry the DC tail current, taken as 2.35 mA (tt, schematic core, design
+review third round). Each row's source strap
 runs the full row on Metal2 to Metal5, 1.2 um tall. The vdd port sits at the middle of the pMOS
 row's strap. The nMOS row's strap leaves at both ends and comes down a Metal2 to Metal4 stack 2 um
 wide on each side to a bar 3.3 um tall over MT's drain. MT has a Metal2 island along each stripe
