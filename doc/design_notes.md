@@ -700,7 +700,7 @@ MIM is taken at 1.5 fF/um2 and Q = X / R at 2.5 GHz.
 
 | Path, one side | Main pieces | R (ohm) | C | X (ohm) | Q |
 |---|---|---|---|---|---|
-| CCP, centring | strap 1.44 sq of Metal5 0.127, 348 Via4 0.026, half the axis bar 0.026, plate 0.028, TopMetal1 and 2 to the pin 0.034 | 0.24 | 1.50 pF | 42.5 | 176 |
+| CCP, centring | strap 1.44 sq of Metal5 0.127, 348 Via4 0.026, half the axis bar 0.026, plate 0.028, TopMetal1 and 2 to the pin 0.034 | 0.24 | 1.46 pF | 43.6 | 180 |
 | CB2P, bank bit 2 | strap 3.68 sq of Metal5 0.324, 60 Via4 0.150, 24 Via1 0.375, 104 contacts 0.163, plate 0.104, device strap 0.094, stripes 0.083, top 0.041 | 1.36 | 573 fF | 111 | 82 |
 | CB1P, bank bit 1 | strap 0.324, 54 Via4 0.167, 15 Via1 0.600, 55 contacts 0.309, rest 0.30 | 1.70 | 286 fF | 222 | 131 |
 | CB0P, bank bit 0 | strap 0.324, 48 Via4 0.188, 9 Via1 1.000, 30 contacts 0.567, rest 0.31 | 2.39 | 143 fF | 445 | 186 |
@@ -777,4 +777,5 @@ other net, is 4.1 fF (tankp 71.0 fF and tankn 66.9 fF to the tail), then 3.4 fF 
 to vdd. Each tank node's plates are the upper plate
 of one row and the lower plate of the other, and the rows' surroundings above and below differ (the
 vdd tap above the pMOS row, MT and a vss tap below the nMOS row), which leaves this remainder. The
-bank nets differ by 0.6 fF or less.
+bank nets differ by 0.6 fF or less, and the varactor gate nets and their filter nodes by 1.0 fF
+or less.
