@@ -43,24 +43,24 @@ C {lab_pin.sym} 620 30 0 1 {name=l115 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l116 lab=vss}
 
 T {varactors, D S B on vtune, gates AC-coupled} 800 -100 0 0 0.3 0.3 {}
-T {W 80u L 0.5u: about two bank steps of span behind the coupling MIM} 780 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MV1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 130u L 0.35u, 26 fingers: Q 6 or more at every corner on the drawn fingers (L 0.4u falls to 4.9 at ss_cold), span about 2 bank steps at ff_hot. RF model for its loss.} 780 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 800 0 0 0 {name=MV1 l=0.35u w=130u ng=26 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l117 lab=vtune}
 C {lab_pin.sym} 780 0 0 0 {name=l118 lab=vgp}
 C {lab_pin.sym} 820 30 0 1 {name=l119 lab=vtune}
 C {lab_pin.sym} 820 0 0 1 {name=l120 lab=vtune}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MV2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1000 0 0 0 {name=MV2 l=0.35u w=130u ng=26 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l121 lab=vtune}
 C {lab_pin.sym} 980 0 0 0 {name=l122 lab=vgn}
 C {lab_pin.sym} 1020 30 0 1 {name=l123 lab=vtune}
 C {lab_pin.sym} 1020 0 0 1 {name=l124 lab=vtune}
 
 T {centring MIM} 1200 -100 0 0 0.3 0.3 {}
-T {1.5 pF each side: code 0 above 2.5 GHz at ss_cold with the drawn tank wiring, code 7 below 2.3 GHz at ff_hot} 1180 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCP model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+T {1.46 pF each side: code 0 above 2.5 GHz at ss_cold and code 7 below 2.3 GHz at ff_hot with the drawn tank wiring, about 20 MHz of margin each} 1180 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCP model=cap_cmim w=31.2e-6 l=31.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l125 lab=tankp}
 C {lab_pin.sym} 1200 30 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN model=cap_cmim w=31.2e-6 l=31.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l127 lab=tankn}
 C {lab_pin.sym} 1300 30 0 0 {name=l128 lab=vss}
 

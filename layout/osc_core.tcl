@@ -6,7 +6,7 @@
 # interdigitated rows take fingers two at a time; the comparison checks the total width.
 set size(pair_p) {375 0.13 50}      ;# MP1 MP2
 set size(pair_n) {250 0.13 50}      ;# MN1 MN2
-set size(varactor) {80 0.5 16}      ;# MV1 MV2
+set size(varactor) {130 0.35 26}      ;# MV1 MV2
 set size(tail) {50 0.25 10}         ;# MT
 set size(tail_sw) {200 0.13 40}     ;# MS
 set size(ref) {1 0.25 1}            ;# MR
@@ -40,7 +40,7 @@ set size(bias_en) {2 0.13 1}        ;# MBE
 # bank switch of bit 0 (MSW0), doubled per bit
 set bank_sw {18 0.13 4}
 # MIMs, w l (um): CCP CCN, CB0 to CB2, CD, CGP CGN
-set mim_centre {31.6 31.6}
+set mim_centre {31.2 31.2}
 set mim_bank {{9.77 9.77} {19.54 9.77} {39.08 9.77}}
 set mim_delay {6.6 6.6}
 set mim_gate {40.8 40.8}

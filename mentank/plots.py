@@ -14,7 +14,6 @@ from . import coil  # noqa: E402
 from .measure import tuning  # noqa: E402
 from .measure.waveform import MeasureError, envelope, read_table  # noqa: E402
 
-TUNING_MV = tuning.TUNE_MV
 
 
 def wakeup_plot(folder, out):
@@ -36,13 +35,14 @@ def wakeup_plot(folder, out):
 
 def tuning_plot(folder, out):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for code in range(8):
+    for code in tuning.CODES:
+        voltages = sorted(millivolt for point_code, millivolt in tuning.points() if point_code == code)
         points = []
-        for millivolt in TUNING_MV:
+        for millivolt in voltages:
             time, columns = read_table(Path(folder) / tuning.point_name(code, millivolt), ("vdiff",))
             frequency, _ = tuning.frequency_and_swing(time, columns["vdiff"])
             points.append(frequency / 1e6)
-        axis.plot(np.array(TUNING_MV) / 1e3, points, marker="o", label=f"code {code}")
+        axis.plot(np.array(voltages) / 1e3, points, marker="o", label=f"code {code}")
     axis.axhspan(2300, 2500, color="0.9")
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("tank frequency (MHz)")

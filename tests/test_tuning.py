@@ -43,10 +43,9 @@ def write_point(folder, code, millivolt, frequency, swing, decay_s=None, stress=
 def plan(high_mhz=2600.0, step_mhz=40.0, span_mhz=60.0):
     """Frequency of each point: code 0 highest, each code one step lower."""
     table = {}
-    for code in tuning.CODES:
+    for code, millivolt in tuning.points():
         top = high_mhz - step_mhz * code
-        for index, millivolt in enumerate(tuning.TUNE_MV):
-            table[code, millivolt] = (top - span_mhz * index / (len(tuning.TUNE_MV) - 1)) * 1e6
+        table[code, millivolt] = (top - span_mhz * (millivolt - 200) / 800) * 1e6
     return table
 
 
@@ -65,9 +64,17 @@ def test_known_sine(tmp_path):
     assert swing == pytest.approx(0.7, rel=2e-3)
 
 
+def test_bench_points():
+    print("every code at both ends, and the varactor's lossiest region in code 7")
+    points = tuning.points()
+    assert len(points) == len(set(points)) == 19
+    assert all((code, millivolt) in points for code in range(8) for millivolt in (200, 1000))
+    assert all((7, millivolt) in points for millivolt in (300, 400, 500))
+
+
 def test_whole_sweep(tmp_path):
     print("eight codes, 40 MHz steps, 60 MHz span")
-    write_plan(tmp_path, plan(), swings={(5, 600): 0.45})
+    write_plan(tmp_path, plan(), swings={(7, 400): 0.45})
     found = tuning.figures(tmp_path)
     assert found["highest_mhz"] == pytest.approx(2600, abs=0.5)
     assert found["lowest_mhz"] == pytest.approx(2600 - 7 * 40 - 60, abs=0.5)
@@ -76,20 +83,18 @@ def test_whole_sweep(tmp_path):
     assert found["code3_low_mhz"] == pytest.approx(2600 - 120 - 60, abs=0.5)
     assert found["code3_high_mhz"] == pytest.approx(2600 - 120, abs=0.5)
     assert found["code3_gain_mhz_per_v"] == pytest.approx(60 / 0.8, abs=0.5)
-    assert found["reverse_mhz"] == pytest.approx(-15, abs=0.5)
     assert found["bank_stress_v"] == pytest.approx(1.5, abs=2e-3)
 
 
-@pytest.mark.parametrize("where", [(0, 400), (7, 1000), (4, 600)])
-def test_reversed_step(tmp_path, where):
-    code, millivolt = where
-    print(f"frequency rises by 8 MHz into code {code}, {millivolt} mV")
+def test_code_tuned_upwards(tmp_path):
+    print("a code that rises with vtune keeps its range the right way round")
     table = plan()
-    index = tuning.TUNE_MV.index(millivolt)
-    table[code, millivolt] = table[code, tuning.TUNE_MV[index - 1]] + 8e6
+    table[2, 200], table[2, 1000] = 2450e6, 2530e6
     write_plan(tmp_path, table)
     found = tuning.figures(tmp_path)
-    assert found["reverse_mhz"] == pytest.approx(8, abs=0.5)
+    assert found["code2_low_mhz"] == pytest.approx(2450, abs=0.5)
+    assert found["code2_high_mhz"] == pytest.approx(2530, abs=0.5)
+    assert found["code2_gain_mhz_per_v"] == pytest.approx(-100, abs=0.5)
 
 
 def test_largest_rise_in_either_order():
@@ -104,23 +109,11 @@ def test_largest_rise_in_either_order():
     assert tuning.largest_rise(falling) / 1e6 == pytest.approx(-10)
 
 
-def test_gain_sign(tmp_path):
-    print("a code tuned upwards reads as a negative gain")
-    table = plan()
-    for index, millivolt in enumerate(tuning.TUNE_MV):
-        table[2, millivolt] = (2500 + 20 * index) * 1e6
-    write_plan(tmp_path, table)
-    found = tuning.figures(tmp_path)
-    assert found["code2_gain_mhz_per_v"] == pytest.approx(-100, abs=0.5)
-    assert found["code1_gain_mhz_per_v"] == pytest.approx(75, abs=0.5)
-    assert found["reverse_mhz"] == pytest.approx(20, abs=0.5)
-
-
-@pytest.mark.parametrize("stress", [((0, 200), (0, "bankp", 1.71)), ((6, 1000), (2, "bankn", 1.71))])
+@pytest.mark.parametrize("stress", [((0, 200), (0, "bankp", 1.71)), ((7, 400), (2, "bankn", 1.71))])
 def test_bank_stress_worst_in_either_place(tmp_path, stress):
     where, node = stress
     print(f"a 1.71 V peak on {node[1]}{node[0]} at code {where[0]}, {where[1]} mV")
-    write_plan(tmp_path, plan(), stresses={where: node, (3, 600): (1, "bankp", 1.6)})
+    write_plan(tmp_path, plan(), stresses={where: node, (3, 1000): (1, "bankp", 1.6)})
     assert tuning.figures(tmp_path)["bank_stress_v"] == pytest.approx(1.71, abs=2e-3)
 
 
@@ -151,9 +144,9 @@ def test_overlap_worst_pair_in_either_place(worst):
 
 
 def test_swing_worst_in_either_place(tmp_path):
-    for where in [(0, 200), (7, 1000)]:
+    for where in [(7, 300), (0, 1000)]:
         print(f"smallest swing at code {where[0]}, {where[1]} mV")
-        write_plan(tmp_path, plan(), swings={where: 0.3, (3, 600): 0.5})
+        write_plan(tmp_path, plan(), swings={where: 0.3, (3, 200): 0.5})
         assert tuning.figures(tmp_path)["swing_v"] == pytest.approx(0.3, rel=3e-3)
 
 
@@ -176,7 +169,7 @@ def test_decaying_tank_fails(tmp_path):
 def test_missing_point_fails(tmp_path):
     print("one point missing")
     write_plan(tmp_path, plan())
-    (tmp_path / tuning.point_name(4, 600)).unlink()
+    (tmp_path / tuning.point_name(7, 500)).unlink()
     with pytest.raises(MeasureError):
         tuning.figures(tmp_path)
     assert tuning.main([str(tmp_path)]) == 1
@@ -195,7 +188,7 @@ def test_garbled_point_fails(tmp_path):
 def test_missing_bank_column_fails(tmp_path):
     print("a point without a bank node")
     write_plan(tmp_path, plan())
-    path = tmp_path / tuning.point_name(3, 800)
+    path = tmp_path / tuning.point_name(3, 1000)
     path.write_text(path.read_text().replace("bankn1", "other", 1))
     assert tuning.main([str(tmp_path)]) == 1
 

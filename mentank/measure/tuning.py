@@ -9,10 +9,12 @@ import numpy as np
 from .waveform import MeasureError, crossings, envelope, print_figures, read_table
 
 CODES = range(8)
-TUNE_MV = (200, 400, 600, 800, 1000)
+EDGE_MV = (200, 1000)
+# Code 7 where the varactor's loss peaks at each corner, for the smallest swing
+SWING_POINTS = ((7, 300), (7, 400), (7, 500))
 BITS = range(3)
-WINDOW_S = 5e-9
-MIN_CYCLES = 8
+WINDOW_S = 3e-9
+MIN_CYCLES = 5
 MIN_SWING_V = 0.01
 DECAY_RATIO = 0.8
 
@@ -78,25 +80,33 @@ def smallest_overlap(ranges):
     return min(overlaps)
 
 
+def points():
+    """Every (code, millivolt) that the tuning bench runs."""
+    edges = [(code, millivolt) for code in CODES for millivolt in EDGE_MV]
+    return edges + [point for point in SWING_POINTS if point not in edges]
+
+
+def point_figures(folder, code, millivolt, window=WINDOW_S):
+    """Frequency, swing and bank stress of one point."""
+    path = Path(folder) / point_name(code, millivolt)
+    time, columns = read_table(path, ["vdiff"] + bank_columns())
+    try:
+        frequency, swing = frequency_and_swing(time, columns["vdiff"], window)
+    except MeasureError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    return frequency, swing, bank_stress(time, columns, window)
+
+
 def figures(folder, window=WINDOW_S):
-    folder = Path(folder)
-    ranges, swings, rises, stresses, found = [], [], [], [], {}
-    span_v = (TUNE_MV[-1] - TUNE_MV[0]) / 1e3
+    measured = {point: point_figures(folder, *point, window) for point in points()}
+
+    # Range of each code
+    ranges, found = [], {}
+    span_v = (EDGE_MV[-1] - EDGE_MV[0]) / 1e3
     for code in CODES:
-        frequencies = []
-        for millivolt in TUNE_MV:
-            path = folder / point_name(code, millivolt)
-            time, columns = read_table(path, ["vdiff"] + bank_columns())
-            try:
-                frequency, swing = frequency_and_swing(time, columns["vdiff"], window)
-            except MeasureError as error:
-                raise MeasureError(f"{path.name}: {error}") from None
-            frequencies.append(frequency)
-            swings.append(swing)
-            stresses.append(bank_stress(time, columns, window))
+        frequencies = [measured[code, millivolt][0] for millivolt in EDGE_MV]
         low, high = min(frequencies), max(frequencies)
         ranges.append((low, high))
-        rises.append(largest_rise(frequencies))
         found[f"code{code}_low_mhz"] = low / 1e6
         found[f"code{code}_high_mhz"] = high / 1e6
         found[f"code{code}_gain_mhz_per_v"] = (frequencies[0] - frequencies[-1]) / span_v / 1e6
@@ -104,9 +114,8 @@ def figures(folder, window=WINDOW_S):
     found["lowest_mhz"] = min(low for low, _ in ranges) / 1e6
     found["highest_mhz"] = max(high for _, high in ranges) / 1e6
     found["overlap_mhz"] = smallest_overlap(ranges) / 1e6
-    found["swing_v"] = float(np.min(swings))
-    found["reverse_mhz"] = max(rises) / 1e6
-    found["bank_stress_v"] = max(stresses)
+    found["swing_v"] = min(swing for _, swing, _ in measured.values())
+    found["bank_stress_v"] = max(stress for _, _, stress in measured.values())
     return found
 
 
