@@ -30,13 +30,13 @@ C {lab_pin.sym} 220 -30 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l106 lab=tankp}
 C {lab_pin.sym} 220 30 0 1 {name=l107 lab=tankn}
 C {lab_pin.sym} 220 0 0 1 {name=l108 lab=vdd}
-T {W 250u: loop gain 2 at ss_cold, where the tail is in triode at the DC point} 380 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 l=0.13u w=250u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 255u, 51 fingers: loop gain 2 at ss_cold, where the tail is in triode at the DC point} 380 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 l=0.13u w=255u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l109 lab=tankp}
 C {lab_pin.sym} 380 0 0 0 {name=l110 lab=tankn}
 C {lab_pin.sym} 420 30 0 1 {name=l111 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 l=0.13u w=250u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 l=0.13u w=255u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l113 lab=tankn}
 C {lab_pin.sym} 580 0 0 0 {name=l114 lab=tankp}
 C {lab_pin.sym} 620 30 0 1 {name=l115 lab=tail}
@@ -199,7 +199,7 @@ T {bit 0: 72 fF differential, about 0.55 of the varactor span; switch 18u, scale
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CB0P model=cap_cmim w=9.77e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l600 lab=tankp}
 C {lab_pin.sym} 0 930 0 0 {name=l601 lab=bank0p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MSW0 l=0.13u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 0 0 {name=MSW0 l=0.13u w=18u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 870 0 1 {name=l602 lab=bank0p}
 C {lab_pin.sym} 80 900 0 0 {name=l603 lab=bit0}
 C {lab_pin.sym} 120 930 0 1 {name=l604 lab=bank0n}
@@ -253,7 +253,7 @@ T {bit 1: 144 fF differential, switch 36u} -20 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CB1P model=cap_cmim w=19.54e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l640 lab=tankp}
 C {lab_pin.sym} 0 1330 0 0 {name=l641 lab=bank1p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MSW1 l=0.13u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MSW1 l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1270 0 1 {name=l642 lab=bank1p}
 C {lab_pin.sym} 80 1300 0 0 {name=l643 lab=bit1}
 C {lab_pin.sym} 120 1330 0 1 {name=l644 lab=bank1n}
@@ -307,7 +307,7 @@ T {bit 2: 288 fF differential, switch 72u} -20 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CB2P model=cap_cmim w=39.08e-6 l=9.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1670 0 0 {name=l680 lab=tankp}
 C {lab_pin.sym} 0 1730 0 0 {name=l681 lab=bank2p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=MSW2 l=0.13u w=72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=MSW2 l=0.13u w=72u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1670 0 1 {name=l682 lab=bank2p}
 C {lab_pin.sym} 80 1700 0 0 {name=l683 lab=bit2}
 C {lab_pin.sym} 120 1730 0 1 {name=l684 lab=bank2n}

@@ -5,7 +5,7 @@
 # drawn as 50 fingers of 7.5 and 5 um where the schematic has ng = 75 and 50, because the
 # interdigitated rows take fingers two at a time; the comparison checks the total width.
 set size(pair_p) {375 0.13 50}      ;# MP1 MP2
-set size(pair_n) {250 0.13 50}      ;# MN1 MN2
+set size(pair_n) {255 0.13 50}      ;# MN1 MN2
 set size(varactor) {130 0.35 26}      ;# MV1 MV2
 set size(tail) {50 0.25 10}         ;# MT
 set size(tail_sw) {200 0.13 40}     ;# MS
