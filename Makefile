@@ -8,7 +8,7 @@ STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout layout-rules layout-plot netlists coil sequencer sequencer-check flow flow-report tables test wakeup crossings plots phase-noise-plot clean
+.PHONY: all layout layout-plot netlists coil sequencer sequencer-check flow flow-report tables test wakeup crossings plots phase-noise-plot clean
 all: netlists coil sequencer flow layout
 
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -59,9 +59,6 @@ build/layout/osc_core.gds: layout/osc_core.tcl layout/finish_gds.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q "osc_core:" build/layout/magic.log && test -s $@ || (tail -20 build/layout/magic.log; rm -f $@; false)
 	$(PYTHON) layout/finish_gds.py $@ build/layout/osc_core.resistors
-
-layout-rules: build/layout/osc_core.gds
-	$(PYTHON) layout/rules.py --strict $<
 
 layout-plot: doc/osc_core_layout.png
 

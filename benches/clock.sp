@@ -29,5 +29,8 @@ if abs(v(vdd)[0] - 1.2) lt 1e-3
   let vdiff = v(coil_p) - v(coil_n)
   wrdata clock_centre.txt vdiff clk_out ready
 end
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 .end

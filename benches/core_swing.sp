@@ -56,6 +56,9 @@ foreach bit 0 1
     echo wrote $name
   end
 end
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 
 .end

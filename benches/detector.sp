@@ -88,6 +88,9 @@ let margin = v(outp) - v(outn)
 let supply = -vdd#branch
 let supply_cmp = -vcmp#branch
 wrdata detector.txt v(clk) v(arm) v(det) margin supply supply_cmp v(swing) v(cm) v(vref) v(xcmp.set_b) v(xcmp.reset_b) v(xcmp.mid_p) v(xcmp.mid_n) v(xcmp.det_b) v(xcmp.set_b_out) v(xcmp.reset_b_out) v(xcmp.clk_latch) v(xcmp.clk_first) v(xcmp.clk_enable)
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 
 .end

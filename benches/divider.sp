@@ -39,5 +39,8 @@ tran 1p 40n 0 2p
 let vdiff = v(tankp) - v(tankn)
 let clk_out = v(clk_out)
 wrdata divider.txt vdiff clk_out
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 .end

@@ -66,5 +66,8 @@ foreach phase 0.05n 0.7n 1.4n 2.1n 2.8n 3.5n 4.2n 4.95n 5.05n 5.7n 6.4n 7.1n 7.8
   echo "enable_phase: case $&case at phase $phase done"
   let case = case + 1
 end
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 .end

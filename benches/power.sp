@@ -86,5 +86,8 @@ if abs(tran1.supply - 1.2) lt 1e-3
   let ready_ns = 1e9 * (t_ready - 4e-9)
   print active_mw ibias_ua ready_ns
 end
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 .end

@@ -12,6 +12,8 @@
 .control
 set num_threads=1
 save v(coil_p) v(coil_n) v(en) v(ready) v(xdut.det_arm) v(xdut.det_p) v(xdut.det_n) v(xdut.xcore.tail_sw) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(xdut.xcore.bank_bias) v(xdut.xcore.bit0) v(xdut.xcore.bit1) v(xdut.xcore.bit2)
+save v(xdut.xcore.bank0p) v(xdut.xcore.bank0n) v(xdut.xcore.bank1p) v(xdut.xcore.bank1n) v(xdut.xcore.bank2p) v(xdut.xcore.bank2n)
 tran 10p 145n 0 10p
 
 * waveforms for the post script
@@ -21,8 +23,21 @@ let margin = v(xdut.det_p) - v(xdut.det_n)
 let tail_sw = v(xdut.xcore.tail_sw)
 let vgp = v(xdut.xcore.vgp)
 let vgn = v(xdut.xcore.vgn)
+let bias = v(xdut.xcore.bank_bias)
+let bit0 = v(xdut.xcore.bit0)
+let bit1 = v(xdut.xcore.bit1)
+let bit2 = v(xdut.xcore.bit2)
+let bankp0 = v(xdut.xcore.bank0p)
+let bankn0 = v(xdut.xcore.bank0n)
+let bankp1 = v(xdut.xcore.bank1p)
+let bankn1 = v(xdut.xcore.bank1n)
+let bankp2 = v(xdut.xcore.bank2p)
+let bankn2 = v(xdut.xcore.bank2n)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt vdiff en ready arm margin tail_sw vgp vgn
+wrdata wakeup.txt vdiff en ready arm margin tail_sw vgp vgn bias bit0 bit1 bit2 bankp0 bankn0 bankp1 bankn1 bankp2 bankn2
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 .end

@@ -32,5 +32,8 @@ let margin = v(xdut.det_p) - v(xdut.det_n)
 meas tran margin_peak max margin from=34n to=140n
 let idle_margin_mv = -1e3 * margin_peak
 print swing_mv ready_high det_high idle_margin_mv
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 .end

@@ -12,17 +12,24 @@ import numpy as np
 from scipy.interpolate import CubicSpline, RegularGridInterpolator
 from scipy.optimize import fsolve
 
+from . import cputime
+from .measure.wakeup import kick_amplitude as amplitude_before
 from .measure.waveform import MeasureError, envelope, final_value, print_figures, read_table
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 PLOT_OFFSETS_HZ = (1e4, 1e7)
 SWING_SHARE = 0.9
+# A swing this small at the end of the run is a tank that died out, not one that settled
+MIN_SWING_V = 0.05
 KICK_CHARGE_S = 1e-9
 KICK_AMPS = 10e-6
 KICK_EDGE_S = 50e-12
 KICK_S = 1e-9
 RUN_S = 30e-9
+ENABLE_S = 1e-9
+WAKE_KICK_S = ENABLE_S + 5e-9
+WAKE_RUN_S = 32e-9
 FINAL_WINDOW_S = 10e-9
 SETTLED_SHARE = 0.02
 SENSE_OHM = 1.0
@@ -262,6 +269,8 @@ def core_devices(netlist_text):
 def contributor_group(vector, devices):
     """Group of one ngspice noise vector, such as n.xdut.x14.nsg13_lv_pmos."""
     path = vector.split(".")[1:-1]
+    if path == ["xdut"]:
+        return "core wiring"
     if len(path) >= 2 and path[0] == "xdut":
         return devices.get(path[1], "core other")
     if path and path[0].startswith("xload"):
@@ -288,7 +297,8 @@ def read_noise_summary(path):
         name = found.group(1)
         if name == "spectrum":
             total = value
-        elif not re.search(r"_lv_[np]mos_", name):
+        # A device's own sources follow its total, as do a wiring resistor's thermal and 1/f parts
+        elif not re.search(r"_lv_[np]mos_", name) and not re.search(r"_(thermal|1overf)$", name):
             parts[name] = value
     if total is None or not parts:
         raise ModelError(f"{path}: no total or no device densities")
@@ -325,8 +335,16 @@ def load_cells(folder):
     return path
 
 
-def common_lines(header, netlist, loads, vdd, noise_input=False):
+def common_lines(header, netlist, loads, vdd, noise_input=False, enable_at=None):
     kit = Path(os.environ["PDK_ROOT"]) / STDCELL
+    if enable_at is None:
+        enable = f"Ven tail_en_src 0 dc {vdd}" + (" ac 1" if noise_input else "")
+        # Hold div_run high, as after ready, so the varactor gates rest on their resistors
+        div_run = f"Vdiv div_run_src 0 {vdd}"
+    else:
+        enable = f"Ven tail_en_src 0 pwl(0 0 {enable_at} 0 {enable_at + 100e-12} {vdd})"
+        # Hold the varactor gates at vss through start-up, as the sequencer does until div_run
+        div_run = "Vdiv div_run_src 0 0"
     return [
         "* mentank model",
         f".include {header}",
@@ -338,7 +356,7 @@ def common_lines(header, netlist, loads, vdd, noise_input=False):
         f"Vdd vdd 0 {vdd}",
         f"Vbench vbench 0 {vdd}",
         "xbias ibias vbench bench_ibias",
-        f"Ven tail_en_src 0 dc {vdd}" + (" ac 1" if noise_input else ""),
+        enable,
         "xen tail_en tail_en_src bench_drive",
         "Vtrim0 trim0 0 0",
         "Vtrim1 trim1 0 0",
@@ -346,8 +364,7 @@ def common_lines(header, netlist, loads, vdd, noise_input=False):
         f"Vtune tune_src 0 {TUNE_V}",
         # The bench's tuning source is no part of the product, so its resistor is kept quiet
         "Rtune tune_src vtune 1k noisy=0",
-        # Hold div_run high, as after ready, so the varactor gates rest on their resistors
-        f"Vdiv div_run_src 0 {vdd}",
+        div_run,
         "xdiv div_run div_run_src bench_drive",
         "xdut vdd 0 coil_p coil_n ibias tail_en trim0 trim1 trim2 vtune div_run osc_core",
         f".include {ROOT / 'benches' / 'tank_loads.inc'}",
@@ -469,6 +486,27 @@ def tran_deck(header, netlist, loads, vdd, max_step=MAX_STEP_S):
     ]
 
 
+def wakeup_deck(header, netlist, loads, vdd, max_step=MAX_STEP_S):
+    # The core enables from rest and is kicked 5 ns later, as in the whole-macro wake-up.
+    # With tail_en low the tank and tail nodes are held only by leakage, so a 1 Tohm shunt on
+    # every node gives the operating point a path, at about 1 pA a node.
+    return common_lines(header, netlist, loads, vdd, enable_at=ENABLE_S) + [
+        "xcoil coil_p coil_n 0 coil",
+        f"xkick coil_p coil_n bench_kick kick_at={WAKE_KICK_S}",
+        ".option rshunt=1e12",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(coil_p) v(coil_n)",
+        f"tran {max_step} {WAKE_RUN_S} 0 {max_step}",
+        "let vdiff = v(coil_p) - v(coil_n)",
+        "wrdata model_wakeup.txt vdiff",
+        ".endc",
+        ".end",
+    ]
+
+
 def write_spiceinit(folder):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
@@ -559,19 +597,42 @@ def read_gate_noise(path):
 
 # Transistor start-up from the transient
 
-def transistor_startup(time, vdiff):
+def transistor_startup(time, vdiff, kick_s=KICK_S):
     peak_times, peaks = envelope(time, vdiff)
     if len(peaks) < 8:
         raise ModelError("the core does not oscillate in the transient")
     final = final_value(peak_times, peaks, FINAL_WINDOW_S)
+    if final < MIN_SWING_V:
+        raise ModelError(f"the tank dies out: {final:.3g} V at the end of the transient")
     earlier = final_value(peak_times[peak_times < time[-1] - FINAL_WINDOW_S],
                           peaks[peak_times < time[-1] - FINAL_WINDOW_S], FINAL_WINDOW_S)
     if abs(final / earlier - 1) > SETTLED_SHARE:
         raise ModelError(f"the swing has not settled by the end of the transient ({earlier:.3g} V, then {final:.3g} V)")
-    reached = peak_times[(peaks >= SWING_SHARE * final) & (peak_times > KICK_S)]
+    reached = peak_times[(peaks >= SWING_SHARE * final) & (peak_times > kick_s)]
     if not len(reached):
         raise ModelError("the swing never reaches 90% of its final value")
-    return reached[0] - KICK_S, final
+    return reached[0] - kick_s, final
+
+
+def wakeup_comparison(time, vdiff, amplitudes, gains, loss, capacitance, kick, kick_s=WAKE_KICK_S):
+    """Model start-up from the enable step's seed against the transistors' wake-up envelope.
+
+    The seed is the amplitude just before the kick, and the kick adds its own projection. Both
+    times run from the kick to 90% of each one's own final amplitude."""
+    try:
+        seed = amplitude_before(time, vdiff, kick_s)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    measured, final = transistor_startup(time, vdiff, kick_s)
+    if seed >= SWING_SHARE * final:
+        raise ModelError(f"the tank already swings {seed:.3g} V at the kick, over 90% of {final:.3g} V")
+    _, predicted = startup(amplitudes, gains, loss, capacitance, math.hypot(seed, kick))
+    return {
+        "wakeup_seed_mv": seed * 1e3,
+        "wakeup_startup_ns": predicted * 1e9,
+        "wakeup_startup_transistor_ns": measured * 1e9,
+        "wakeup_startup_error_pct": 100 * abs(predicted - measured) / measured,
+    }
 
 
 def run(folder, header, netlist, vdd, temp_c, max_step=MAX_STEP_S, corner=None):
@@ -588,6 +649,7 @@ def run(folder, header, netlist, vdd, temp_c, max_step=MAX_STEP_S, corner=None):
     simulate(folder, "model_dc", dc_deck(header, netlist, loads, vdd))
     simulate(folder, "model_gate", gate_noise_deck(header, netlist, loads, vdd))
     simulate(folder, "model_tran", tran_deck(header, netlist, loads, vdd, max_step))
+    simulate(folder, "model_wakeup", wakeup_deck(header, netlist, loads, vdd, max_step))
 
     # Tank mode and tuning gain from the small-signal admittance
     freq, (z_total, z_coil) = read_complex(folder / "model_ac.txt", 2)
@@ -672,6 +734,17 @@ def run(folder, header, netlist, vdd, temp_c, max_step=MAX_STEP_S, corner=None):
         "phase_noise_fm_dbc": fm_at,
         "phase_noise_dbc": power_sum_dbc(leeson_at, fm_at),
     })
+
+    # Model start-up against the wake-up envelope, from the enable step's seed
+    # Printed only: the enable-step seed depends on the layout's balance, so no row reads it.
+    try:
+        try:
+            time, columns = read_table(folder / "model_wakeup.txt", ["vdiff"])
+        except MeasureError as error:
+            raise ModelError(str(error)) from None
+        found.update(wakeup_comparison(time, columns["vdiff"], amplitudes, gains, loss, capacitance, kick))
+    except ModelError as error:
+        print(f"model: no wake-up comparison: {error}", file=sys.stderr)
     return found, ranked, None
 
 
@@ -695,6 +768,7 @@ def main(argv=None):
         print(f"model: noise from {group}: {100 * value / total:.1f}%", file=sys.stderr)
     if missing:
         print(f"model: error: no start-up or phase-noise figures: {missing}", file=sys.stderr)
+    print(cputime.line(cputime.child_seconds()), file=sys.stderr)
     print_figures(found)
     return 0
 

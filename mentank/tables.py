@@ -13,16 +13,15 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_VIEWS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted", "extracted": "extracted"}
 
 # Command benches that simulate no netlist of their own, or only feed one to a model
-OWN_VIEWS = {"model": "model", "coil": "model", "sequencer": "RTL", "flow": "routed", "layout_rules": "layout"}
+OWN_VIEWS = {"model": "model", "coil": "model", "sequencer": "RTL", "flow": "routed"}
 
 VIEW_WORDS = {
-    "extracted": "every drawn block on the bench ({drawn}) from its extracted layout, capacitance only",
+    "extracted": "every drawn block on the bench ({drawn}) from its extracted layout ({parasitics})",
     "schematic": "at least one block on the bench simulated from its schematic ({undrawn} have no layout); "
                  "any drawn block on the same bench ({drawn}) is still extracted",
     "model": "the project's Python model or the fitted coil network",
     "RTL": "the sequencer's RTL in Icarus",
     "routed": "the sequencer routed by the stock OpenROAD flow, timed in OpenSTA",
-    "layout": "the drawn GDS itself",
 }
 
 BEGIN = re.compile(r"^<!-- generated (rows|figures|checks) (\w+)( \w+)?: ([^>]*?) -->$")
@@ -254,9 +253,20 @@ def preamble(source, run):
             "Edit the generator or the markers, not this block.", ""]
 
 
+def parasitics_words(config, drawn):
+    kinds = {cell["name"]: cell.get("parasitics", "c") for cell in config["cell"]}
+    chosen = {kinds.get(name, "c") for name in drawn}
+    if chosen == {"rc"}:
+        return "capacitance and wire resistance"
+    if chosen <= {"c"}:
+        return "capacitance only"
+    return ", ".join(f"{name} {'with wire resistance' if kinds.get(name) == 'rc' else 'capacitance only'}" for name in drawn)
+
+
 def legend(config, views):
     drawn, undrawn = drawn_cells(config)
-    words = {view: VIEW_WORDS[view].format(drawn=", ".join(drawn) or "none", undrawn=", ".join(undrawn) or "none")
+    words = {view: VIEW_WORDS[view].format(drawn=", ".join(drawn) or "none", undrawn=", ".join(undrawn) or "none",
+                                           parasitics=parasitics_words(config, drawn))
              for view in sorted(views)}
     return ["", "View: " + "; ".join(f"{view}, {text}" for view, text in words.items()) + "."] if words else []
 

@@ -238,6 +238,20 @@ def test_noise_summary_reads_devices(tmp_path):
     assert parts == {"n.xdut.x1.nsg13_lv_nmos": 3e-11, "n.xdut.x5.nr1": 4e-11}
 
 
+def test_noise_summary_counts_a_wiring_resistor_once(tmp_path):
+    # Extracted with wire resistance, each wiring resistor prints its total and its parts
+    path = noise_summary(tmp_path, [
+        "onoise_spectrum = 5.0e-11",
+        "onoise_n.xdut.x1.nsg13_lv_nmos = 3.0e-11",
+        "onoise_r.xdut.rw12 = 4.0e-11",
+        "onoise_r.xdut.rw12_thermal = 4.0e-11",
+        "onoise_r.xdut.rw12_1overf = 0.0",
+    ])
+    total, parts = model.read_noise_summary(path)
+    assert parts == {"n.xdut.x1.nsg13_lv_nmos": 3e-11, "r.xdut.rw12": 4e-11}
+    assert model.contributor_group("r.xdut.rw12", {}) == "core wiring"
+
+
 def test_missing_and_garbled_noise_fail(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_noise_summary(tmp_path / "none.txt")
@@ -318,3 +332,58 @@ def test_missing_and_garbled_ac_data(tmp_path):
     (tmp_path / "bad.txt").write_text("1 2 3\n4 5 6\n")
     with pytest.raises(model.ModelError):
         model.read_complex(tmp_path / "bad.txt", 2)
+
+
+# Model against the wake-up envelope
+
+def logistic_wakeup(small_signal, loss, capacitance, final, seed, kick_s, frequency=50e9, run_s=32e-9):
+    """A tank whose envelope follows the cubic stage's logistic law and passes seed at kick_s."""
+    sigma = (small_signal - loss) / (2 * capacitance)
+    time = np.arange(0, run_s, 1e-12)
+    ratio = (final ** 2 / seed ** 2 - 1) * np.exp(-2 * sigma * (time - kick_s))
+    return time, final / np.sqrt(1 + ratio) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_wakeup_comparison_of_known_envelope():
+    small_signal, loss, capacitance, final = 20e-3, 4e-3, 2.2e-12, 0.85
+    volts, amps, _ = cubic_stage(small_signal, loss, capacitance, 1e-3, final)
+    amplitudes = model.amplitude_grid(1.4, points=400)
+    gains = model.static_table(volts, amps, amplitudes)
+    time, vdiff = logistic_wakeup(small_signal, loss, capacitance, final, 1e-3, 6e-9)
+    found = model.wakeup_comparison(time, vdiff, amplitudes, gains, loss, capacitance, kick=1e-7, kick_s=6e-9)
+    print(f"model test: wake-up envelope {found['wakeup_startup_transistor_ns']:.4f} ns, "
+          f"model {found['wakeup_startup_ns']:.4f} ns")
+    assert found["wakeup_seed_mv"] == pytest.approx(1.0, rel=0.05)
+    assert found["wakeup_startup_transistor_ns"] == pytest.approx(2.05, rel=0.02)
+    assert found["wakeup_startup_error_pct"] < 2
+
+
+def test_wakeup_comparison_sees_a_slower_model():
+    small_signal, loss, capacitance, final = 20e-3, 4e-3, 2.2e-12, 0.85
+    volts, amps, _ = cubic_stage(small_signal, loss, capacitance, 1e-3, final)
+    amplitudes = model.amplitude_grid(1.4, points=400)
+    gains = model.static_table(volts, amps, amplitudes)
+    time, vdiff = logistic_wakeup(small_signal, loss, capacitance, final, 1e-3, 6e-9)
+    found = model.wakeup_comparison(time, vdiff, amplitudes, gains, loss, 2 * capacitance, kick=1e-7, kick_s=6e-9)
+    assert found["wakeup_startup_error_pct"] == pytest.approx(100, rel=0.05)
+
+
+def test_wakeup_comparison_needs_a_growing_tank_at_the_kick():
+    small_signal, loss, capacitance, final = 20e-3, 4e-3, 2.2e-12, 0.85
+    volts, amps, _ = cubic_stage(small_signal, loss, capacitance, 1e-3, final)
+    amplitudes = model.amplitude_grid(1.4, points=400)
+    gains = model.static_table(volts, amps, amplitudes)
+    time, vdiff = logistic_wakeup(small_signal, loss, capacitance, final, 0.8, 6e-9)
+    with pytest.raises(model.ModelError, match="already swings"):
+        model.wakeup_comparison(time, vdiff, amplitudes, gains, loss, capacitance, kick=1e-7, kick_s=6e-9)
+    with pytest.raises(model.ModelError, match="outside the run"):
+        model.wakeup_comparison(time, vdiff, amplitudes, gains, loss, capacitance, kick=1e-7, kick_s=0.5e-9)
+
+
+def test_dying_tank_has_no_startup():
+    time = np.arange(0, 30e-9, 1e-12)
+    vdiff = 1e-4 * np.exp(-time / 3e-9) * np.sin(2 * np.pi * 2.4e9 * time)
+    with pytest.raises(model.ModelError, match="dies out"):
+        model.transistor_startup(time, vdiff)
+    with pytest.raises(model.ModelError, match="dies out"):
+        model.wakeup_comparison(time, vdiff, None, None, 4e-3, 2.2e-12, kick=1e-7, kick_s=6e-9)

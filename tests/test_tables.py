@@ -146,3 +146,11 @@ def test_run_label_required(tmp_path):
     argv, _ = lay_out(tmp_path)
     argv[1] = " "
     assert tables.main(argv) == 1
+
+
+def test_extraction_words_follow_the_configuration():
+    config = {"cell": [{"name": "core", "parasitics": "rc"}, {"name": "load"}], "library": {}}
+    assert tables.parasitics_words(config, ["core"]) == "capacitance and wire resistance"
+    assert tables.parasitics_words(config, ["load"]) == "capacitance only"
+    assert tables.parasitics_words(config, ["core", "load"]) == "core with wire resistance, load capacitance only"
+    assert "(capacitance only)" in tables.legend({"cell": [{"name": "core"}], "library": {}}, {"extracted"})[1]

@@ -16,7 +16,9 @@ def step(time, at, high=VDD):
 def synthetic(ready_at=110e-9, grow_from=20e-9, frequency=2.4e9, gates=(0.002, -0.001)):
     """en at 10 ns, tail settled at 12 ns, swing growing from grow_from with an 3 ns time constant to 0.8 V.
 
-    The varactor gates sit at the given levels and carry the single-ended swing.
+    The varactor gates sit at the given levels and carry the single-ended swing. Every bank bit is
+    on, its nodes swing 0.3 V about vss, and its pull-ups' bias sits at vdd, so the largest stress
+    is 1.5 V from a gate to a bank node.
     """
     time = np.arange(0, 300e-9, 5e-12)
     growth = np.where(time > grow_from, 1 - np.exp(-np.clip(time - grow_from, 0, None) / 3e-9), 0.0)
@@ -30,7 +32,12 @@ def synthetic(ready_at=110e-9, grow_from=20e-9, frequency=2.4e9, gates=(0.002, -
         "arm": step(time, 40e-9),
         "margin": 0.2 * growth - 0.05,
         "tail_sw": np.where(time >= 12e-9, 10e-3, 0.0),
+        "bias": np.full_like(time, VDD),
     }
+    for bit in range(3):
+        columns[f"bit{bit}"] = np.full_like(time, VDD)
+        columns[f"bankp{bit}"] = 0.3 * vdiff / 0.8
+        columns[f"bankn{bit}"] = -0.3 * vdiff / 0.8
     return time, columns
 
 
@@ -44,7 +51,7 @@ def test_known_wakeup():
     assert found["final_swing_v"] == pytest.approx(0.8, rel=0.01)
     assert found["final_mhz"] == pytest.approx(2400, rel=1e-3)
     assert found["tail_switch_mv"] == pytest.approx(10, rel=1e-3)
-    assert found["tail_at_kick_pct"] == pytest.approx(100, abs=0.1)
+    assert found["bank_stress_v"] == pytest.approx(1.5, abs=2e-3)
     # first comparator decision 20 ns after det_arm, at 60 ns, 40 ns into the growth
     assert found["margin_first_sample_mv"] == pytest.approx(1e3 * (0.2 * (1 - np.exp(-40 / 3)) - 0.05), abs=1)
     assert found["margin_swing_mv"] == pytest.approx(found["margin_first_sample_mv"], abs=1)
@@ -85,17 +92,22 @@ def test_gate_level_needs_whole_cycles_before_ready(capsys):
     assert "no gate level" in capsys.readouterr().err
 
 
-def test_tail_ripple_is_averaged():
+@pytest.mark.parametrize("node", ["bankp1", "bankn2"])
+def test_bank_stress_over_the_wakeup(node):
     time, columns = synthetic()
-    columns["tail_sw"] = columns["tail_sw"] * (1 + 0.2 * np.sin(2 * np.pi * 4.8e9 * time))
-    found = wakeup.figures(time, columns, VDD, kick_s=20.1e-9)
-    assert found["tail_at_kick_pct"] == pytest.approx(100, abs=1)
+    # A dip before enable is no part of the wake-up; one just after it is.
+    columns[node] = np.where((time > 4e-9) & (time < 5e-9), -0.6, columns[node])
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["bank_stress_v"] == pytest.approx(1.5, abs=2e-3)
+    columns[node] = np.where((time > 11e-9) & (time < 12e-9), -0.45, columns[node])
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["bank_stress_v"] == pytest.approx(1.65, abs=2e-3)
 
 
-def test_tail_still_rising_at_the_kick():
+def test_bank_stress_from_an_off_bit():
     time, columns = synthetic()
-    columns["tail_sw"] = 10e-3 * np.clip((time - 10e-9) / 20e-9, 0, 1)
-    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["tail_at_kick_pct"] == pytest.approx(50, abs=0.5)
+    columns["bit0"] = np.zeros_like(time)
+    columns["bankp0"] = VDD + columns["bankp0"]
+    columns["bankn0"] = VDD + columns["bankn0"]
+    assert wakeup.figures(time, columns, VDD, kick_s=20e-9)["bank_stress_v"] == pytest.approx(1.5, abs=2e-3)
 
 
 def test_late_ready_reads_late():
@@ -132,15 +144,16 @@ def test_main_missing_and_garbled(tmp_path, monkeypatch, capsys):
     assert "error" in capsys.readouterr().err
 
 
-def test_main_fails_without_the_gate_columns(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("dropped", ["vgn", "bankn1"])
+def test_main_fails_without_a_column(tmp_path, monkeypatch, capsys, dropped):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     time, columns = synthetic()
-    names = [name for name in wakeup.COLUMNS if name != "vgn"]
+    names = [name for name in wakeup.COLUMNS if name != dropped]
     table = np.column_stack([time] + [columns[name] for name in names])
     lines = [" ".join(["time"] + names)] + [" ".join(f"{v:.9e}" for v in row) for row in table]
     (tmp_path / "wakeup.txt").write_text("\n".join(lines) + "\n")
     assert wakeup.main([str(tmp_path), "--kick-ns", "20"]) == 1
-    assert "vgn" in capsys.readouterr().err
+    assert dropped in capsys.readouterr().err
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import cputime
 from .waveform import (MeasureError, crossings, final_value, first_crossing, mean_over, print_figures, read_table,
                        running_mean, settle_time)
 
@@ -210,6 +211,7 @@ def main(argv=None):
     except (MeasureError, KeyError, ValueError, OSError) as error:
         print(f"buffer: error: {error}", file=sys.stderr)
         return 1
+    print(cputime.line(cputime.child_seconds()), file=sys.stderr)
     print_figures(found)
     return 0
 

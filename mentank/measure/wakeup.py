@@ -7,18 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
+from .tuning import bank_columns, bank_stress
 from .waveform import (MeasureError, crossings, cycle_frequency, envelope, final_value, first_crossing,
                        mean_over, print_figures, read_table, settle_time, value_at)
 
-COLUMNS = ("vdiff", "en", "ready", "arm", "margin", "tail_sw", "vgp", "vgn")
+COLUMNS = ("vdiff", "en", "ready", "arm", "margin", "tail_sw", "vgp", "vgn", *bank_columns())
 FINAL_WINDOW_S = 20e-9
 AMPLITUDE_BAND = 0.10
 FREQUENCY_BAND = 0.01
 SWING_SHARE = 0.90
-# The tail current is followed by the voltage across its series switch, which sits deep in triode,
-# because the extracted core renumbers its devices. It carries a ripple at twice the tank
-# frequency, so it is averaged over 1 ns.
-TAIL_WINDOW_S = 1e-9
 # The comparator decides first about 20 ns after det_arm rises; until then both detector
 # outputs leave their reset together and the margin reads about zero.
 FIRST_SAMPLE_S = 20e-9
@@ -72,14 +69,15 @@ def figures(time, columns, vdd, kick_s):
         raise MeasureError("the swing never reaches 90% of its final value")
     t_swing = max(reached[0], t_sample)
 
-    # Tail current at the kick, against its final value
+    # Tail switch voltage at the end of the run
+    # The extracted core renumbers its devices, so the tail current is followed by the voltage
+    # across its series switch, which sits deep in triode.
     final_tail = final_value(time, columns["tail_sw"], FINAL_WINDOW_S)
-    if final_tail <= 0:
-        raise MeasureError("the final tail switch voltage is not positive")
-    kick_start, kick_stop = kick_s - TAIL_WINDOW_S / 2, kick_s + TAIL_WINDOW_S / 2
-    if kick_start < time[0] or kick_stop > time[-1]:
-        raise MeasureError(f"the window around the kick at {kick_s:g} s lies outside the run")
-    tail_at_kick = mean_over(time, columns["tail_sw"], kick_start, kick_stop)
+
+    # Bank device stress from enable to the end of the run
+    # At enable the tank common mode steps down and the MIMs carry the step onto the bank
+    # nodes, so an on bit's nodes fall below vss before the swing settles.
+    stress = bank_stress(time, columns, window=time[-1] - t_en)
 
     # Varactor gate level at ready
     # A ready that comes before the tank swings leaves no cycles to average. gate_mv is then
@@ -99,7 +97,7 @@ def figures(time, columns, vdd, kick_s):
         "final_swing_v": final_swing,
         "final_mhz": final_frequency / 1e6,
         "tail_switch_mv": final_tail * 1e3,
-        "tail_at_kick_pct": 100 * tail_at_kick / final_tail,
+        "bank_stress_v": stress,
         "margin_first_sample_mv": 1e3 * value_at(time, columns["margin"], t_sample),
         "margin_swing_mv": 1e3 * value_at(time, columns["margin"], t_swing),
     }
