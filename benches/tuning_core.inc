@@ -1,7 +1,7 @@
 * mentank tuning circuit
 
 * code sets trim; tune is the tuning pin's voltage
-.param code=0 tune=0.6 rtune=1k div_at=3n
+.param code=0 tune=0.6 rtune=1k div_at=3n div_start=0
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -19,7 +19,7 @@ Ven en_src 0 {vdd}
 xen tail_en en_src bench_drive
 
 * Hold the varactor gates at vss until the common mode has settled, as the sequencer does.
-Vdiv div_src 0 pwl(0 0 {div_at} 0 {div_at+100p} {vdd})
+Vdiv div_src 0 pwl(0 {div_start*vdd} {div_at} {div_start*vdd} {div_at+100p} {vdd})
 xdiv div_run div_src bench_drive
 
 * trim from the code

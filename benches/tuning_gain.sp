@@ -5,9 +5,9 @@ mentank tuning gain bench
 .include tuning_core.inc
 .include klu.inc
 
-* common-mode drive for the varactor's admittance, zero in the transients
+* differential drive for the varactor's divider, zero in the transients
 Iacp 0 coil_p dc 0 ac 1m
-Iacn 0 coil_n dc 0 ac 1m
+Iacn 0 coil_n dc 0 ac 1m 180
 
 .control
 set num_threads=1
@@ -30,22 +30,23 @@ foreach c 0 7
   end
 end
 
-* Take the varactor's admittance at its gate, with D, S and B held on vtune by the source. The
-* drive is common mode, so vgp and vgn move together and both devices' current returns through
-* Vtune: one device's admittance is that current over the sum of the two gate voltages.
-save xdut.vgp xdut.vgn i(Vtune)
-alterparam rtune = 1m
-echo vtune yre yim > varactor_y.txt
+* Take the ratio of the varactor gates' differential voltage to the tank's at 2.4 GHz, with the
+* gates released as after ready. The gate MIM and the varactor form a divider, so the ratio gives
+* the varactor's Q with every wire between them. A common-mode drive would also load it with the
+* vtune wiring, which carries no differential current.
+save coil_p coil_n xdut.vgp xdut.vgn
+alterparam div_start = 1
+echo vtune rre rim > varactor_ratio.txt
 foreach vt 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0
   alterparam tune = $vt
   reset
   ac lin 1 2.4g 2.4g
-  let y = i(Vtune)/(v(xdut.vgp) + v(xdut.vgn))
-  let yre = real(y)
-  let yim = imag(y)
-  echo $vt $&yre $&yim >> varactor_y.txt
+  let ratio = (v(xdut.vgp) - v(xdut.vgn))/(v(coil_p) - v(coil_n))
+  let rre = real(ratio)
+  let rim = imag(ratio)
+  echo $vt $&rre $&rim >> varactor_ratio.txt
 end
-echo wrote varactor_y.txt
+echo wrote varactor_ratio.txt
 .endc
 
 .end

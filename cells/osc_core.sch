@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l115 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l116 lab=vss}
 
 T {varactors, D S B on vtune, gates AC-coupled} 800 -100 0 0 0.3 0.3 {}
-T {W 130u L 0.35u, 26 fingers: Q 6 or more at every corner on the drawn fingers (L 0.4u falls to 4.9 at ss_cold), span about 2 bank steps at ff_hot. RF model for its loss.} 780 60 0 0 0.15 0.15 {}
+T {W 130u L 0.35u, 26 fingers: lowest Q 7.7 (ff_hot) over vtune on the extracted core, span about 2 bank steps at ff_hot. RF model for its loss.} 780 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 800 0 0 0 {name=MV1 l=0.35u w=130u ng=26 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l117 lab=vtune}
 C {lab_pin.sym} 780 0 0 0 {name=l118 lab=vgp}
@@ -370,7 +370,7 @@ C {lab_pin.sym} 2820 630 0 1 {name=l359 lab=vss}
 C {lab_pin.sym} 2820 600 0 1 {name=l360 lab=vss}
 
 T {varactor gate bias} 0 2000 0 0 0.3 0.3 {}
-T {2.5 pF: five times the varactor's largest capacitance} -20 2160 0 0 0.15 0.15 {}
+T {2.5 pF: 3.5 times the varactor's largest capacitance (716 fF at ff_hot), so 78% or more of the swing reaches the gate} -20 2160 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CGP model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=lCGPa lab=tankp}
 C {lab_pin.sym} 0 2130 0 0 {name=lCGPb lab=vgp}

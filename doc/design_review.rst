@@ -5,11 +5,14 @@ The plan was reviewed against the specification and the locked rows before any c
 drawn, by reading and hand calculation only. A second review of the plan added the cases C1 to
 C4. The buffer became a self-biased stage and two inverters, and the detector's first comparator
 decision comes about 20 ns after arming; neither changes a budget of the plan. A review of the
-first circuit as built, read as netlists and waveforms, added the cases S1 to S13. The table gives
+first circuit as built, read as netlists and waveforms, added the cases S1 to S13. A third review,
+of the drawn core, the model and the logic as built, added T1 to T10, and a review of the revised
+plan that followed it added U1 to U4. The table gives
 each failing case, its severity, the fix that the circuit carries and the run
 or test that covers it. "Covered" means that the named bench runs in CI and prints the figure;
 "pending" means that the run or part does not exist yet, and "still open" that it runs and misses;
-both stand in the pending list. "Accepted" means that the case stands as described, with no row
+both stand in the pending list. "Next work" marks a case that the present design does not reach
+yet. "Accepted" means that the case stands as described, with no row
 judging it, for the reason given.
 
 .. list-table::
@@ -250,6 +253,112 @@ judging it, for the reason given.
        0.02 ohm a side.
      - the estimate in the design notes, from the drawn layout
      - covered
+   * - T1
+     - Each tank MIM's bottom plate left through a 0.3 um Metal5 line and one Via4 cut, about 66
+       ohm from the centring MIMs to vss against 44 ohm of reactance, and the pairs' vdd and tail
+       came through 48 ohm lines. The capacitance-only extraction hid it, and with wire resistance
+       the core swung 0.14 to 0.21 V at tt and stopped at ss_cold.
+     - fatal
+     - Every bottom plate is strapped on Metal5 as tall as its MIM with via arrays, the bank
+       switches and varactors sit beside their MIMs, and the pairs' rails run on wide straps. Each
+       path is counted by hand in the design notes, with Q of 82 or more for the bank and centring
+       MIMs and 2.2 mV or less of drop. Every configuration extracts the core with wire resistance.
+     - project row core_swing (signoff/osc_core.toml) and every whole-macro row on the core
+       extracted with parasitics = "rc"; the hand count in the design notes (Tank current paths)
+     - covered
+   * - T2
+     - The varactors, pairs and bank switches ran the kit's quasi-static model, which gave the
+       varactor a Q over 1000 against 2.3 to 4.3 from the kit's RF model.
+     - serious
+     - The varactors run the RF model (rfmode=1) at L 0.35 um, W 130 um in 26 fingers. The pairs and
+       bank switches stay at rfmode=0 (U1). The centring MIMs were re-balanced to 31.2 um.
+     - project row varactor_q from the tuning_gain bench (.ac over vtune in 0.05 V steps) at every
+       corner; the tuning, swing and model rows at every corner
+     - @T2
+   * - T3
+     - The drawn core was not mirror-symmetric. tankp had 79.6 fF to vdd and tankn 75.5 fF, the
+       enable logic and the delay MIM sat on the n side, and the n-side bank tracks were twice as
+       long as the p-side ones.
+     - serious
+     - The p-side groups are drawn as the mirror image of the n-side ones, the plates' halves
+       alternate between rows, and the delay MIM and the enable logic sit on the axis.
+     - project row mirror_symmetry (symmetry bench on the extracted core, signoff/osc_core.toml)
+     - @T3
+   * - T4
+     - The nominal tank started from the enable step and never from the kick. Even finger counts
+       gave unequal junctions, the buffer's dummy stage was no true copy, and tail_at_kick read a
+       tank already at full swing at tt.
+     - serious
+     - Odd finger counts on the pairs and bank switches, a true-copy buffer dummy gated with the
+       live stage, and the n half drawn as the flipped p half. The kick cannot be put in charge of
+       the nominal tank (U3), so tail_at_kick is retired.
+     - wakeup.kick_amplitude_mv at every corner and sample; model.wakeup_startup_error_pct, the model
+       against the wake-up envelope of the nominal run
+     - covered
+   * - T5
+     - bank_stress read a settled window only. In the wake-up at ff_hot, code 7, the on-bit nodes
+       fell to -0.33 V and a switch saw 1.647 V.
+     - serious
+     - The stress is read over the whole wake-up as well, from enable on.
+     - project row bank_stress_wakeup from the wakeup bench at every corner and sample
+     - @T5
+   * - T6
+     - The project's own rule script repeated checks that signoff's drc already makes with the
+       kit's maximal deck, and its two 'tool:' rows were not true.
+     - serious
+     - The rule script, its rows, cases and tests are removed. The planted layout fault drops the
+       lower row's substrate tap strips, which LU.b in signoff's drc refuses.
+     - fault dropped_tie_row in signoff/osc_core.toml
+     - covered
+   * - T7
+     - The coil fit's pass gate is an RMS error of S, not the specification's inductance and Q.
+       It refuses double-pi data with 0.3 to 1% noise and accepts data with an unmodelled 5 GHz
+       resonance, and it deletes the good netlist before it reads a bad file.
+     - serious
+     - None yet.
+     - none yet
+     - next work
+   * - T8
+     - ready never falls if the oscillation stops after ready, because the sequencer ignores det
+       after its count.
+     - serious
+     - None yet. A clock-loss mode, beyond the specification, is planned.
+     - none yet
+     - next work
+   * - T9
+     - make wakeup runs six simulations, ends with an error over a row that the pending list
+       already explains, names no waveform and takes no code, vtune or corner. A failed build
+       leaves netlists that make takes as finished.
+     - serious
+     - None yet.
+     - none yet
+     - next work
+   * - T10
+     - CI took 61 minutes against its 30-minute aim, and extraction with resistance adds cost.
+     - serious
+     - The tuning bench that the locked rows read runs the band edges and the smallest-swing points
+       only, and monotonicity, gain and varactor Q run in a second bench. The threshold fault is
+       judged on a nominal detector row without samples. CI prints each bench's CPU time, and the
+       design notes keep a cost table.
+     - the CI log's per-bench CPU times; the cost table in the design notes (Bench cost)
+     - @T10
+   * - U1
+     - rfmode=1 also turns on the kit's non-quasi-static model, and on every tank finger it made
+       the core bench more than 20 times slower.
+     - fatal
+     - rfmode=1 on the varactors only. The pairs and bank switches keep rfmode=0, backed by a .ac of
+       the extracted core at ss_cold and a timed core run, each made both ways.
+     - the design notes (RF model on the pairs and switches)
+     - @U1
+   * - U2
+     - The varactor's Q depends on the view, and its minimum lies where the device passes from
+       depletion into inversion, which a print at 0.2, 0.6 and 1.0 V misses.
+     - serious
+     - Q is judged on the extracted core over vtune in 0.05 V steps at every corner. At L 0.4 um a
+       5 um finger gave 4.93 at ss_cold, so the varactor runs at L 0.35 um with its width raised to
+       130 um for the span.
+     - project row varactor_q (tuning_gain bench) at every corner
+     - @T2
    * - U3
      - Leaving the kick in charge of the nominal tank at tt needs a p/n balance of about 3e-8, a
        seed of 14 nV or less that grows by e^9 to e^11 before the kick at en + 5 ns. The drawn core
@@ -259,10 +368,18 @@ judging it, for the reason given.
      - serious
      - tail_at_kick is retired: it never held at ss_cold (S4), the model's start-up is compared on
        the model bench, where the core is biased before its kick, and booster_settle keeps the
-       tail's settling under a row. The n half is to be drawn as the flipped p half, and the
+       tail's settling under a row. The n half is drawn as the flipped p half, and the
        wake-up bench prints the amplitude before the kick.
      - wakeup.kick_amplitude_mv at every corner and sample; the model bench enables the core
        from rest, kicks it 5 ns later and prints model.wakeup_startup_error_pct, the model
        started from the seed measured before the kick against that envelope; project rows
        booster_settle and mirror_symmetry
      - covered
+   * - U4
+     - Drawn blocks are simulated finger by finger, and with four blocks drawn CI would reach 90 to
+       100 minutes.
+     - serious
+     - A cost table in the design notes estimates CI with the buffer, detector and comparator drawn.
+       No run exceeds 10 minutes.
+     - the cost table in the design notes (Bench cost); the CI log's per-bench CPU times
+     - @T10

@@ -32,14 +32,16 @@ def write_curves(folder, gain_mhz_per_v=100.0, rises=None):
 
 
 def write_admittance(folder, quality, capacitance_ff=None, tune=None):
-    """varactor_y.txt for a known Q and capacitance at each tuning voltage."""
+    """varactor_ratio.txt for a known Q and capacitance at each tuning voltage, under the gate MIM."""
     tune = np.array(tuning_gain.Q_MV) / 1e3 if tune is None else np.asarray(tune)
     quality = np.broadcast_to(np.asarray(quality, dtype=float), tune.shape)
     if capacitance_ff is None:
         capacitance_ff = np.linspace(300, 700, len(tune))
-    susceptance = 2 * math.pi * tuning_gain.Q_FREQUENCY_HZ * np.asarray(capacitance_ff) * 1e-15
-    conductance = susceptance / quality
-    lines = ["vtune yre yim"] + [f"{v:g} {g:.6e} {b:.6e}" for v, g, b in zip(tune, conductance, susceptance)]
+    omega = 2 * math.pi * tuning_gain.Q_FREQUENCY_HZ
+    susceptance = omega * np.asarray(capacitance_ff) * 1e-15
+    admittance = susceptance / quality + 1j * susceptance
+    ratio = 1 / (1 + admittance / (1j * omega * tuning_gain.GATE_MIM_F))
+    lines = ["vtune rre rim"] + [f"{v:g} {r.real:.9e} {r.imag:.9e}" for v, r in zip(tune, ratio)]
     (folder / tuning_gain.Q_FILE).write_text("\n".join(lines) + "\n")
 
 
@@ -152,3 +154,37 @@ def test_garbled_point_fails(tmp_path):
     lines[200] = lines[200].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     assert tuning_gain.main([str(tmp_path)]) == 1
+
+
+def test_q_does_not_depend_on_the_mim(tmp_path):
+    print("Q read against a gate MIM taken 20% off its drawn value")
+    write_curves(tmp_path)
+    write_admittance(tmp_path, quality_with_dip(400, 5.5))
+    tune, quality, capacitance = tuning_gain.varactor_q(tmp_path / tuning_gain.Q_FILE, 1.2 * tuning_gain.GATE_MIM_F)
+    assert quality.min() == pytest.approx(5.5, rel=1e-4)
+    assert capacitance[0] == pytest.approx(1.2 * 300e-15, rel=1e-4)
+
+
+def test_inverted_ratio_fails(tmp_path):
+    print("tank over gates in place of gates over tank")
+    write_curves(tmp_path)
+    write_admittance(tmp_path, 20.0)
+    path = tmp_path / tuning_gain.Q_FILE
+    tune, columns = tuning_gain.read_table(path, ["rre", "rim"])
+    inverted = 1 / (columns["rre"] + 1j * columns["rim"])
+    lines = ["vtune rre rim"] + [f"{v:g} {r.real:.9e} {r.imag:.9e}" for v, r in zip(tune, inverted)]
+    path.write_text("\n".join(lines) + "\n")
+    assert tuning_gain.main([str(tmp_path)]) == 1
+
+
+def test_unresolved_phase_reads_as_the_ceiling(tmp_path):
+    print("a lossless end of the sweep whose phase comes out slightly negative")
+    write_curves(tmp_path)
+    quality = quality_with_dip(500, 7.0)
+    quality[-1] = -4000.0
+    quality[-2] = 5000.0
+    write_admittance(tmp_path, quality)
+    tune, found, _ = tuning_gain.varactor_q(tmp_path / tuning_gain.Q_FILE)
+    assert found[-1] == tuning_gain.Q_CEILING
+    assert found[-2] == tuning_gain.Q_CEILING
+    assert found.min() == pytest.approx(7.0, rel=1e-4)

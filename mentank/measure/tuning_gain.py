@@ -13,7 +13,13 @@ CODES = (0, 7)
 TUNE_MV = (200, 400, 600, 800, 1000)
 Q_MV = tuple(range(200, 1001, 50))
 Q_FREQUENCY_HZ = 2.4e9
-Q_FILE = "varactor_y.txt"
+Q_FILE = "varactor_ratio.txt"
+
+# CGP and CGN, 40.8 um square MIMs
+GATE_MIM_F = 2.50e-12
+
+# A divider phase under 1 mrad is below what the .ac resolves on the extracted core.
+Q_CEILING = 1000.0
 
 
 def point_name(code, millivolt):
@@ -34,19 +40,31 @@ def code_frequencies(folder, code, window=WINDOW_S):
     return frequencies
 
 
-def varactor_q(path):
-    """Q of the varactor at each tuning voltage, from its admittance Y seen at the gate.
+def varactor_q(path, gate_mim=GATE_MIM_F):
+    """Q and capacitance of the varactor at each tuning voltage, from its divider with the gate MIM.
 
-    Q = Im(Y) / Re(Y), with Y the gate current over the gate voltage at 2.4 GHz while D, S and B
-    sit on vtune. Returns the tuning voltages (V), Q and the capacitance Im(Y) / omega (F)."""
-    tune, columns = read_table(path, ["yre", "yim"])
+    The ratio r of the gates' differential voltage to the tank's at 2.4 GHz is 1 / (1 + Y / jwC),
+    with Y the varactor's admittance and C the gate MIM, so 1/r - 1 = C_var / C - j G / wC and
+    Q = Re(1/r - 1) / -Im(1/r), whatever C is. The capacitance is taken against the MIM's drawn
+    value. Q is capped at Q_CEILING. Returns the tuning voltages (V), Q and the capacitance (F)."""
+    tune, columns = read_table(path, ["rre", "rim"])
     expected = np.array(Q_MV) / 1e3
     if len(tune) != len(expected) or not np.allclose(tune, expected, atol=1e-6):
         raise MeasureError(f"{Path(path).name}: tuning voltages are not 0.2 to 1.0 V in 0.05 V steps")
-    conductance, susceptance = columns["yre"], columns["yim"]
-    if np.any(conductance <= 0) or np.any(susceptance <= 0):
-        raise MeasureError(f"{Path(path).name}: the admittance is not that of a lossy capacitor")
-    return tune, susceptance / conductance, susceptance / (2 * np.pi * Q_FREQUENCY_HZ)
+    ratio = columns["rre"] + 1j * columns["rim"]
+    if np.any(np.abs(ratio) == 0):
+        raise MeasureError(f"{Path(path).name}: the gates do not move")
+    inverse = 1 / ratio - 1
+    share, loss = inverse.real, -inverse.imag
+    if np.any(share <= 0):
+        raise MeasureError(f"{Path(path).name}: the divider is not that of a capacitor under the gate MIM")
+
+    # Read a phase too small to resolve as the ceiling, whatever its sign.
+    lossless = np.abs(loss) * Q_CEILING <= share
+    if np.any(~lossless & (loss < 0)):
+        raise MeasureError(f"{Path(path).name}: the divider shows gain, not loss, under the gate MIM")
+    quality = np.where(lossless, Q_CEILING, share / np.where(lossless, 1, loss))
+    return tune, quality, share * gate_mim
 
 
 def figures(folder, window=WINDOW_S):

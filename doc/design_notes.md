@@ -786,3 +786,40 @@ of one row and the lower plate of the other, and the rows' surroundings above an
 vdd tap above the pMOS row, MT and a vss tap below the nMOS row), which leaves this remainder. The
 bank nets differ by 0.6 fF or less, and the varactor gate nets and their filter nodes by 1.0 fF
 or less.
+
+## Varactor on the RF model
+The varactors (MV1, MV2) run the kit's RF model (rfmode=1), which adds the gate resistance and the
+non-quasi-static channel that the quasi-static model leaves out. Its Q is lowest where the device
+passes from depletion into inversion, so the tuning gain bench reads it over vtune 0.2 to 1.0 V in
+0.05 V steps. Each varactor is L 0.35 um and W 130 um in 26 fingers of 5 um. A shorter channel
+raises Q, and the width keeps the span of about 1.5 bank steps at ff_hot. The centring MIMs went
+to 31.2 um square to bring the band edges back after the change. The pairs and bank switches stay
+on the quasi-static model (see the section on the RF model on the pairs and switches).
+
+The figures below come from `signoff sim signoff/mentank.toml tuning_gain --corner C` and
+`signoff sim signoff/mentank.toml tuning --corner C`, one corner at a time, on the core extracted
+with wire resistance (buffer, detector and divider from their schematics). At ss_cold the Q
+figures come from `python3 -m mentank.measure.tuning_gain` rerun on that run's folder once the
+cap below was added.
+
+| Corner | Lowest Q | At vtune | Varactor C, 0.2 to 1.0 V | Low edge | High edge | Overlap | Smallest swing |
+|---|---|---|---|---|---|---|---|
+| tt | 8.27 | 0.35 V | 254 to 634 fF | 2255.9 MHz | 2518.9 MHz | 23.4 MHz | 0.806 V |
+| ss_cold | 8.19 | 0.45 V | 225 to 570 fF | 2233.8 MHz | 2518.3 MHz | 25.0 MHz | 0.851 V |
+| ff_hot | 7.70 | 0.30 V | 324 to 716 fF | 2278.6 MHz | 2517.8 MHz | 20.2 MHz | 0.730 V |
+
+The capacitance is read against the gate MIM's drawn 2.50 pF and includes the gate wiring. Every
+tuning row holds at the three corners, and the frequency falls at every step of vtune in codes 0
+and 7 (tuning_monotonic, -3.3 MHz at tt as the largest step).
+
+## Varactor Q read through the vtune wiring
+The first form of the tuning gain bench drove both tank nodes in common mode and read the
+varactors' admittance as the current in the vtune source over the gate voltages. On the core
+extracted with wire resistance this gave a Q of 0.88 at tt (vtune 1.0 V), because the common-mode
+current also runs through the vtune port's 61 ohm line, which carries no differential current
+in the oscillator. The bench now drives the tank differentially and reads the ratio of the gates'
+differential voltage to the tank's. The gate MIM and the varactor form a divider, and that ratio
+gives the varactor's Q with every wire between them, whatever the MIM's exact value. The gates
+are also released (div_run high) for this sweep, because the hold switches would otherwise sit
+across the varactors. At the accumulation end the divider's phase falls below a milliradian and
+its sign is no longer resolved (-0.06 mrad at ss_cold, 1.0 V), so Q is capped at 1000 there.
