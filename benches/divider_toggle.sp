@@ -50,6 +50,9 @@ while mhz le 2500
   echo wrote $name
   let mhz = mhz + 50
 end
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 
 .end

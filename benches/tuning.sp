@@ -41,6 +41,9 @@ foreach c 0 1 2 3 4 5 6 7
     echo wrote $name
   end
 end
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 
 .end

@@ -47,6 +47,9 @@ foreach vt 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.
   echo $vt $&rre $&rim >> varactor_ratio.txt
 end
 echo wrote varactor_ratio.txt
+
+* CPU time of the run, for the CI log
+shell python3 $ROOT/mentank/cputime.py
 .endc
 
 .end
