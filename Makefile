@@ -8,7 +8,7 @@ STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout layout-plot netlists coil sequencer sequencer-check flow flow-report tables test wakeup crossings plots phase-noise-plot clean
+.PHONY: all layout layout-plot netlists coil sequencer sequencer-check flow flow-report tables test wakeup crossings plots phase-noise-plot rfmode-study clean
 all: netlists coil sequencer flow layout
 
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -108,6 +108,12 @@ plots: all
 PHASE_NOISE_CORNERS = tt ss_cold ff_hot
 phase-noise-plot:
 	$(PYTHON) -m mentank.plots --phase-noise $(PHASE_NOISE_CORNERS:%=build/model/phase_noise_%.txt)
+
+# Tank admittance of the extracted core at ss_cold, pairs and bank switches at rfmode 0 and 1.
+# The core must be extracted first (signoff extract signoff/osc_core.toml).
+RFMODE_FOLDER ?= build/rfmode
+rfmode-study: netlists coil
+	$(PYTHON) -m mentank.rfmode ac --folder $(RFMODE_FOLDER)
 
 clean:
 	rm -rf build
