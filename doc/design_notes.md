@@ -786,3 +786,63 @@ of one row and the lower plate of the other, and the rows' surroundings above an
 vdd tap above the pMOS row, MT and a vss tap below the nMOS row), which leaves this remainder. The
 bank nets differ by 0.6 fF or less, and the varactor gate nets and their filter nodes by 1.0 fF
 or less.
+
+## RF model on the pairs and switches
+The varactors MV1 and MV2 are simulated with the kit's RF MOS model (rfmode=1, which also turns
+on the model's non-quasi-static charge). The cross-coupled pairs (MP1, MP2, MN1, MN2) and the bank
+switches (MSW0 to MSW2) stay at rfmode=0. Two comparisons at ss_cold (ss, 1.08 V, -40 C, worst-case
+resistors and capacitors) on the extracted core with wire resistance back that choice. For each,
+`mentank.rfmode` copies the netlist of `signoff extract signoff/osc_core.toml` into a run folder
+and adds rfmode=1 to the 200 pair fingers and the 29 switch fingers. The varactor fingers keep
+their rfmode=1, and the dummy fingers of the pair rows stay at rfmode=0. The study writes the
+corner's model sections, temperature and supply itself, so it does not use a signoff run folder,
+and every run uses one ngspice thread.
+
+The small-signal comparison is `make rfmode-study`, which runs `benches/rfmode_ac.sp` both ways.
+The deck biases the core as the core swing bench does (enabled, varactor gates released, coil and
+tank loads) and drives a differential AC current across the tank. The resonance is where the
+tank's differential susceptance crosses zero. The core conductance is the tank's net conductance
+there less the coil's own, so it holds the pairs' negative conductance together with the losses
+of the banks, varactors and loads.
+
+| Code, vtune | Resonance, rfmode 0 | Resonance, rfmode 1 | Shift | Core conductance, rfmode 0 | Core conductance, rfmode 1 | Magnitude change |
+|---|---|---|---|---|---|---|
+| 0, 0.2 V | 2546.29 MHz | 2583.30 MHz | +37.0 MHz | -8.197 mS | -8.100 mS | -1.2% |
+| 0, 1.0 V | 2458.61 MHz | 2491.94 MHz | +33.3 MHz | -8.100 mS | -8.006 mS | -1.2% |
+| 7, 0.2 V | 2292.20 MHz | 2315.63 MHz | +23.4 MHz | -7.762 mS | -7.676 mS | -1.1% |
+| 7, 1.0 V | 2227.16 MHz | 2248.66 MHz | +21.5 MHz | -7.708 mS | -7.625 mS | -1.1% |
+
+The RF model lowers the tank's differential capacitance by 47 to 54 fF (1.9 to 2.8%) and the net
+negative conductance by 0.7 to 0.8% (-5.765 against -5.725 mS at code 0 and 0.2 V). The coil's
+parallel resistance at resonance rises by 1.6 to 2.4% only because the resonance moves up (411
+against 421 ohm at code 0 and 0.2 V, a coil Q of 12.8 against 13.0). The ratio of the core's
+conductance to the coil's changes by under 1.3% (3.37 against 3.41 at code 0 and 0.2 V, 2.54
+against 2.55 at code 7 and 1.0 V). The rfmode=0 and rfmode=1 runs took 17.3 and 29.2 CPU seconds for
+their four points (19.8 and 32.4 s in a repeat with the same figures).
+
+The transient comparison is the core swing bench at code 0 and vtune 0.2 V, reduced to that one
+setting, run with `python3 -m mentank.rfmode tran --code 0 --tune 0.2 --stop 10n` and, for the
+30 ns runs, `--stop 30n`. The swing is the smallest half-cycle peak over the last 5 ns,
+as the core_swing row reads it.
+
+| Pairs and switches | Simulated | CPU | Time points | Peak memory | Swing | Frequency |
+|---|---|---|---|---|---|---|
+| rfmode 0 | 10 ns | 65.9 s | 3481 | 0.19 GB | 0.954 V | 2517.2 MHz |
+| rfmode 1 | 10 ns | 2100.1 s | 94232 | 10.4 GB | 0.947 V | 2547.9 MHz |
+| rfmode 0 | 30 ns | 175.6 s | 10108 | 0.43 GB | 0.953 V | 2517.6 MHz |
+
+With rfmode=1 the run takes 27 times as many time points and 32 times the CPU time, so the cost
+comes from the time step that ngspice chooses, not from the cost of a step. The oscillation
+frequency rises by 30.7 MHz, in line with the small-signal shift. The resident memory
+also grows with the time points. A second run of the 10 ns rfmode=0 case took 83.6 s on the
+shared machine, so you should read the ratio as 25 to 32. The full 30 ns bench at rfmode=1 was
+stopped after 1680 CPU seconds at 9.4 GB, to keep the shared machine's memory free, so no 30 ns
+figure exists for it.
+
+The RF model moves the ss_cold band up by about 1% and the start-up margin by about 1%, and it
+changes the swing by 0.7%. That changes no conclusion. The small-signal low edge (code 7, 1.0 V)
+stays 51 MHz under the 2300 MHz row instead of 73 MHz, and the top edge stays above 2500 MHz. The
+pairs and bank switches therefore stay at rfmode=0 in every bench. Note that the band the benches
+report at ss_cold is 20 to 40 MHz lower than the RF model gives. Only ss_cold was run, and the
+transient only at code 0 and 0.2 V. The tuning bench, the other corners and the schematic were
+not run with the RF model on the pairs and switches.
