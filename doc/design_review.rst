@@ -274,7 +274,7 @@ judging it, for the reason given.
        bank switches stay at rfmode=0 (U1). The centring MIMs were re-balanced to 31.2 um.
      - project row varactor_q from the tuning_gain bench (.ac over vtune in 0.05 V steps) at every
        corner; the tuning, swing and model rows at every corner
-     - @T2
+     - covered
    * - T3
      - The drawn core was not mirror-symmetric. tankp had 79.6 fF to vdd and tankn 75.5 fF, the
        enable logic and the delay MIM sat on the n side, and the n-side bank tracks were twice as
@@ -283,7 +283,7 @@ judging it, for the reason given.
      - The p-side groups are drawn as the mirror image of the n-side ones, the plates' halves
        alternate between rows, and the delay MIM and the enable logic sit on the axis.
      - project row mirror_symmetry (symmetry bench on the extracted core, signoff/osc_core.toml)
-     - @T3
+     - still open
    * - T4
      - The nominal tank started from the enable step and never from the kick. Even finger counts
        gave unequal junctions, the buffer's dummy stage was no true copy, and tail_at_kick read a
@@ -301,7 +301,7 @@ judging it, for the reason given.
      - serious
      - The stress is read over the whole wake-up as well, from enable on.
      - project row bank_stress_wakeup from the wakeup bench at every corner and sample
-     - @T5
+     - covered
    * - T6
      - The project's own rule script repeated checks that signoff's drc already makes with the
        kit's maximal deck, and its two 'tool:' rows were not true.
@@ -341,7 +341,7 @@ judging it, for the reason given.
        judged on a nominal detector row without samples. CI prints each bench's CPU time, and the
        design notes keep a cost table.
      - the CI log's per-bench CPU times; the cost table in the design notes (Bench cost)
-     - @T10
+     - still open
    * - U1
      - rfmode=1 also turns on the kit's non-quasi-static model, and on every tank finger it made
        the core bench more than 20 times slower.
@@ -349,7 +349,7 @@ judging it, for the reason given.
      - rfmode=1 on the varactors only. The pairs and bank switches keep rfmode=0, backed by a .ac of
        the extracted core at ss_cold and a timed core run, each made both ways.
      - the design notes (RF model on the pairs and switches)
-     - @U1
+     - covered
    * - U2
      - The varactor's Q depends on the view, and its minimum lies where the device passes from
        depletion into inversion, which a print at 0.2, 0.6 and 1.0 V misses.
@@ -358,7 +358,7 @@ judging it, for the reason given.
        5 um finger gave 4.93 at ss_cold, so the varactor runs at L 0.35 um with its width raised to
        130 um for the span.
      - project row varactor_q (tuning_gain bench) at every corner
-     - @T2
+     - covered
    * - U3
      - Leaving the kick in charge of the nominal tank at tt needs a p/n balance of about 3e-8, a
        seed of 14 nV or less that grows by e^9 to e^11 before the kick at en + 5 ns. The drawn core
@@ -382,4 +382,4 @@ judging it, for the reason given.
      - A cost table in the design notes estimates CI with the buffer, detector and comparator drawn.
        No run exceeds 10 minutes.
      - the cost table in the design notes (Bench cost); the CI log's per-bench CPU times
-     - @T10
+     - still open

@@ -35,7 +35,9 @@ SETTLED_SHARE = 0.02
 SENSE_OHM = 1.0
 MAX_STEP_S = 10e-12
 DIFFERENTIAL_V = (0.0, 1.4, 0.05)
-CENTRE_V = (0.3, 1.2, 0.05)
+# A 0.1 V step in the tank centre moved the amplitude and start-up figures by under 0.03% of
+# their values against 0.05 V (tt, extracted core), at half the sweep's cost.
+CENTRE_V = (0.3, 1.2, 0.1)
 TAIL_V = (0.0, 0.65, 0.05)
 TUNE_V = 0.6
 TUNE_STEP_V = 0.05
@@ -419,6 +421,10 @@ def dc_deck(header, netlist, loads, vdd):
         "Edrive_n centre drive_n vdiff 0 0.5",
         "Vdiff vdiff 0 0",
         f"Vtail xdut.tail 0 {TAIL_V[0]}",
+        # Solve with KLU, which takes 40% off the sweep on the extracted core. KLU finds the
+        # operating point singular at wiring pieces held only by capacitance, so every node
+        # gets a 1 Tohm shunt, which moved no current by more than 4 uA in 0.1 A.
+        ".option klu rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set appendwrite",
@@ -473,6 +479,8 @@ def tran_deck(header, netlist, loads, vdd, max_step=MAX_STEP_S):
     return common_lines(header, netlist, loads, vdd) + [
         "xcoil coil_p coil_n 0 coil",
         f"xkick coil_p coil_n bench_kick kick_at={KICK_S}",
+        # KLU cut this run from 545 to 152 s on the extracted core at tt, same envelope
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -493,7 +501,7 @@ def wakeup_deck(header, netlist, loads, vdd, max_step=MAX_STEP_S):
     return common_lines(header, netlist, loads, vdd, enable_at=ENABLE_S) + [
         "xcoil coil_p coil_n 0 coil",
         f"xkick coil_p coil_n bench_kick kick_at={WAKE_KICK_S}",
-        ".option rshunt=1e12",
+        ".option klu rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -145,7 +145,7 @@ def swing_deck(folder, code, tune, stop):
     edits = (
         ("foreach bit 0 1", f"foreach bit {code // 7}"),
         ("foreach vt 0.2 1.0", f"foreach vt {tune}"),
-        ("tran 5p 30n 0 5p", f"tran 5p {stop} 0 5p"),
+        ("tran 5p 18n 0 5p", f"tran 5p {stop} 0 5p"),
     )
     for old, new in edits:
         if old not in text:

@@ -504,8 +504,16 @@ matrix factoring, because Magic's coupling capacitors fill in the matrix of ngsp
 sparse solver. With `.option klu` the same slice took 14.7 s against 118.9 s, with 0.5 s of
 factoring, and the full wake-up bench at tt gave the same figures to the last printed digit
 (ready 98.548 ns, gate -1.8505 mV, final frequency 2341.1 MHz). Every transient deck that
-simulates the core now solves with KLU. The model bench keeps the default solver, because KLU
-breaks .noise.
+simulates the core now solves with KLU. The model bench's noise decks keep the default solver,
+because KLU breaks .noise. Its transients and its DC sweep moved to KLU once the core was
+extracted with wire resistance: at tt the kicked transient took 152 s against 545 s with the same
+envelope (0.8263 V, 90% at 4.855 ns), and one 551-point slice of the DC sweep took 33 s against
+57 s. KLU found that sweep's operating point singular at wiring pieces held only by capacitance,
+so the DC deck gives every node a 1 Tohm shunt, which moved no current by more than 4 uA in 0.1 A
+(runs by hand on copies of the model bench's decks). The sweep's centre axis then went from
+0.05 to 0.1 V steps. Fed the tt sweep with every other centre value, the model moved its
+amplitude error from 0.411 to 0.414% and its start-up error from 0.962 to 0.960%, while a 0.1 V
+step on the tail or differential axis moved the amplitude by 0.2 to 0.6%.
 
 ## Crossing runs on the drawn core
 `make -j4 crossings` ran each block's shortest bench once, outside CI, at ss, 1.08 V, 85 C and at
