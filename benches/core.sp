@@ -40,8 +40,9 @@ xtrim2 trim2 trim2_src bench_drive
 Vtune tune_src 0 {tune}
 Rtune tune_src vtune 1k
 
-* Keep the default sparse solver here. With KLU the power-down operating points at ss_cold
-* failed to converge, and this bench is short enough without it.
+* Solve with KLU. The power-down operating points at ss_cold, which once failed under it,
+* converge with the shunt below.
+.include klu.inc
 * In power-down the tank, tail and reference nodes are held only by leakage, which at ss_cold is
 * femtoamperes, and the operating point then fails every DC method (it failed outright with the
 * tail mirror's reference entered 5 um wide). A 1 Tohm shunt from every node to ground gives the

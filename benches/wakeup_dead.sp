@@ -16,7 +16,8 @@ XRdead coil_p coil_n 0 rppd w=13e-6 l=1e-6 m=1 b=0
 .control
 set num_threads=1
 save v(vdd) v(coil_p) v(coil_n) v(ready) v(xdut.det) v(xdut.det_p) v(xdut.det_n)
-tran 10p 140n 0 10p
+* The tank does not swing, so a 40 ps step limit serves, against 10 ps where it runs.
+tran 10p 140n 0 40p
 
 * figures
 let vdiff = v(coil_p) - v(coil_n)

@@ -421,10 +421,8 @@ def dc_deck(header, netlist, loads, vdd):
         "Edrive_n centre drive_n vdiff 0 0.5",
         "Vdiff vdiff 0 0",
         f"Vtail xdut.tail 0 {TAIL_V[0]}",
-        # Solve with KLU, which takes 40% off the sweep on the extracted core. KLU finds the
-        # operating point singular at wiring pieces held only by capacitance, so every node
-        # gets a 1 Tohm shunt, which moved no current by more than 4 uA in 0.1 A.
-        ".option klu rshunt=1e12",
+        # Keep the default solver here. With KLU the sweep's first point failed every DC method
+        # at ss_cold on the core extracted with wire resistance.
         ".control",
         "set num_threads=1",
         "set appendwrite",

@@ -896,3 +896,18 @@ The benches' lowest band edge is at ff_hot, 2278.6 MHz at code 7 and 1.0 V again
 2300 MHz (tuning bench, extracted core). If the RF model moved it as much as it moves code 7 at
 ss_cold (21.5 to 23.4 MHz), that edge would sit at the limit. This was not simulated at ff_hot,
 and it is the first check to make when the band is next re-centred.
+
+## CI run stopped on the model's sweep at ss_cold
+The first CI run with the core extracted with wire resistance, on a clean clone with an empty HOME
+at 59822cb, was stopped after 68 minutes in its planted faults, because it could no longer pass.
+The model bench's DC sweep, then on KLU, failed every DC method at ss_cold ("trouble with node
+xbias.ref"), so the model rows had no figure there. The sweep is back on the default solver. Its
+spec stage took 3760 s, and three kinds of run were over 10 minutes: the core bench (1071 s a run
+on average, 1193 s at most), the clock bench at tt (1117 s, two 118 ns runs) and the wake-up
+bench (697 s at most). The core bench now solves with KLU as the other transient benches do,
+with the 1 Tohm shunts that it already carried. At ss_cold it then took 350 s against 1150 s, and
+booster_settle read 4.156 ns against 4.137 ns with the tail current unchanged at 2.5248 mA. The
+dead-tank bench runs with a 40 ps step limit in place of 10 ps, because its tank never swings.
+At ss_cold its five samples then took 109 CPU seconds each against 317 s, with the same ready
+and det figures (0 in every sample); its printed idle margin, which no row reads, read 0.4 to 1.1
+mV higher. The wake-up bench stops at 130 ns in place of 145 ns, 27 ns after ready.
