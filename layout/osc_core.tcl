@@ -812,20 +812,22 @@ set x0 [dict get $mp x0]; set x1 [dict get $mp x1]
 set edge [expr {max($x1, $row_half)}]
 rect nwell [expr {$x0 - 1.5}] [expr {$pair_p_y - 2.5}] [expr {$x1 + 1.5}] [expr {[dict get $mp y1] + 2.6}]
 
-# tail: the nMOS row's strap out at both ends, down to a strap over MT's drains
+# tail: the nMOS row's strap out at both ends, down to a strap over MT's drains. The strap
+# leaves from the nMOS row's own end, so that a row shorter than the pMOS row still reaches it.
 set yn [dict get $mn ymid]
+set xn [dict get $mn x1]
 foreach s {-1 1} {
-    stack [expr {$s * $edge}] [expr {$yn - 0.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 5
+    stack [expr {$s * $xn}] [expr {$yn - 0.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 5
     stack [expr {$s * ($edge + 1.0)}] [expr {$mt_y1 - 1.6}] [expr {$s * ($edge + 3.0)}] [expr {$yn + 0.6}] 2 4
 }
 stack [expr {-$edge - 3.0}] [expr {$mt_y1 - 1.3}] [expr {$edge + 3.0}] [expr {$mt_y1 + 2.0}] 2 4
 
-# vdd: the pMOS row's strap out at both ends and down to the channel
+# vdd: the pMOS row's strap out at both ends, from the row's own end, and down to the channel
 set yp [dict get $mp ymid]
 set yv [expr {$mt_y1 - 0.6}]
 set tap_vdd [expr {[dict get $mp y1] + 1.6}]
 foreach s {-1 1} {
-    stack [expr {$s * $edge}] [expr {$yp - 0.6}] [expr {$s * ($edge + 5.5)}] [expr {$yp + 0.6}] 2 5
+    stack [expr {$s * $x1}] [expr {$yp - 0.6}] [expr {$s * ($edge + 5.5)}] [expr {$yp + 0.6}] 2 5
     rect metal5 [expr {$s * ($edge + 4.5)}] $yv [expr {$s * ($edge + 5.5)}] [expr {$tap_vdd + 0.6}]
     set xc [lindex $chan(vdd) [expr {$s < 0 ? 0 : 1}]]
     rect metal5 [expr {$s * ($edge + 5.5)}] [expr {$yv - 0.5}] [expr {$xc - $s * 0.15}] [expr {$yv + 0.5}]
