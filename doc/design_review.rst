@@ -242,8 +242,8 @@ judging it, for the reason given.
      - serious
      - The clock bench runs the band top at every corner and code 4 at tt only, the power bench's
        active run is made at tt only, and each whole-macro run stops 14 to 40 ns after ready.
-     - CI prints each bench's wall-clock time; the CI run at f17f320 took 61 minutes, with no
-       single run over 12 minutes
+     - CI prints each bench's CPU time; the CI run at 22d6a2d took 75 minutes, with the clock
+       bench at tt (868 CPU-s) and the model bench (757 CPU-s) over 10 minutes
      - still open
    * - S13
      - Each 0.1 ohm of tank wire costs about 3% of the tank's parallel resistance, and the
@@ -340,7 +340,8 @@ judging it, for the reason given.
        only, and monotonicity, gain and varactor Q run in a second bench. The threshold fault is
        judged on a nominal detector row without samples. CI prints each bench's CPU time, and the
        design notes keep a cost table.
-     - the CI log's per-bench CPU times; the cost table in the design notes (Bench cost)
+     - the CI log's per-bench CPU times; the cost table in the design notes (Bench cost); the
+       CI run at 22d6a2d took 75 minutes
      - still open
    * - U1
      - rfmode=1 also turns on the kit's non-quasi-static model, and on every tank finger it made
@@ -379,7 +380,8 @@ judging it, for the reason given.
      - Drawn blocks are simulated finger by finger, and with four blocks drawn CI would reach 90 to
        100 minutes.
      - serious
-     - A cost table in the design notes estimates CI with the buffer, detector and comparator drawn.
-       No run exceeds 10 minutes.
+     - A cost table in the design notes estimates CI with the buffer, detector and comparator
+       drawn, at about 95 minutes. The clock bench at tt and the model bench still have runs over
+       10 minutes (868 and 757 CPU-s in the CI run at 22d6a2d).
      - the cost table in the design notes (Bench cost); the CI log's per-bench CPU times
      - still open

@@ -911,3 +911,91 @@ dead-tank bench runs with a 40 ps step limit in place of 10 ps, because its tank
 At ss_cold its five samples then took 109 CPU seconds each against 317 s, with the same ready
 and det figures (0 in every sample); its printed idle margin, which no row reads, read 0.4 to 1.1
 mV higher. The wake-up bench stops at 130 ns in place of 145 ns, 27 ns after ready.
+
+## CI run at c7b9528
+The CI run on a clean clone with an empty HOME at c7b9528, with the core extracted with wire
+resistance in both configurations, took 4179 s (70 min) on 8 cores and exited 1. The tests passed.
+The whole macro's spec stage took 2223 s and met 53 of 55 items, the two misses being
+clock_divider (100.133% at ss_cold) and divider_slow_hot (85.68%), both in the pending list; the
+model gave its figures at ss_cold on the default solver. The planted faults took 1550 s and 4 of
+5 were caught; pair_finger_slip was not (next section). The core's own sign-off passed DRC, LVS
+and extraction, held core_swing for its unlaid-out loads and read mirror_symmetry 4.104 fF
+against 1 fF. Runs over 10 minutes: the clock bench at tt (871 CPU-s, two 118 ns runs) and the
+model bench at every corner (625 to 678 CPU-s, of which the DC sweep is about 5 minutes).
+
+## Pair finger fault lost its layout match
+In the CI run at c7b9528 the pair_finger_slip fault, which entered the nMOS pair with 10 fingers
+and 51 um, gave no figure for the model's loop-gain row at any corner, so signoff did not count
+it as caught. The patched layout did not match its schematic (44 nets against 43, `signoff
+extract` on a patched copy): the nMOS row had become shorter than the pMOS row, whose end set
+where the tail strap left the row, so the strap no longer touched it. With the match lost, the
+extracted netlist kept no schematic net names, the model's probes of xdut.tail and xdut.vgp
+named nodes that did not exist, and the operating points failed (singular matrix at xdut.vgp at
+tt; at ss_cold the failed operating point took 19 CPU minutes). The tail and vdd straps now leave
+from each row's own end; with equal rows the layout is unchanged (strmcmp of the two GDS files
+found no difference). With the match restored, the nMOS slip still left the loop gain at 3.64
+at tt against 4.39 (`signoff sim` model bench on a patched copy), because the pMOS pair carries
+most of the core's transconductance; ss_cold was not run. The fault now enters the pMOS pair
+with a fifth of its width, a slip that the layout draws and matches: the loop gain then reads
+3.47 at tt and 1.30 at ss_cold against 2 (`signoff sim` model bench at tt and ss_cold on a
+patched copy).
+
+## CI run at 22d6a2d
+After the pair straps and the fault above, the CI run on a clean clone with an empty HOME at
+22d6a2d took 4470 s (75 min) on 8 cores and exited 0: build and tests 60 s, the whole macro's
+sign-off 3944 s (spec 2273 s, planted faults 1670 s) and the core's own sign-off 466 s. The whole
+macro ended in SIGNOFF OPEN with 53 of 55 items met and 5 of 5 planted faults caught; the two
+misses are clock_divider (100.1% at ss_cold, clk_out 627 MHz) and divider_slow_hot (85.68%), both
+in the pending list. With the core extracted with wire resistance, the rows met before are met
+again at every corner: swing 0.806 V at tt, 0.851 V at ss_cold and 0.730 V at ff_hot; tuning low
+edge 2255.9, 2233.8 and 2278.6 MHz, high edge 2518.9, 2518.3 and 2517.8 MHz and overlap 23.5,
+25.0 and 20.2 MHz; ready 98.4 to 98.9 ns after enable in every sample; varactor Q 7.70 at least
+(ff_hot); bank stress over the wake-up 1.616 V against 1.65 V. The core's own sign-off passed
+DRC, LVS and extraction with resistance and ended in SIGNOFF OPEN: core_swing read 0.802, 0.850
+and 0.733 V, held for its unlaid-out loads, and mirror_symmetry 4.104 fF against 1 fF. The
+runs over 10 minutes are the clock bench at tt (868 CPU-s) and the model bench at every corner
+(up to 757 CPU-s).
+
+## Bench cost
+CPU seconds of each bench of the whole macro's spec stage in the CI run at 22d6a2d, as the CI log
+prints them (`python3 -m mentank.runtimes`). Every run uses one ngspice thread. The model's cost
+per ns is dominated by its DC sweep of 4060 points, about 5 minutes a run, and its AC and noise
+decks. The core's own bench (core_swing, 4 runs of 18 ns a corner) took 1217 CPU-s over its 3
+runs, 420 s at most. The last column is an estimate, not a run, of each bench's cost with the
+buffer, detector and comparator drawn and extracted with resistance. It scales by element
+count: the extracted core has 388 MOS devices, 3226 resistors and 2055 capacitors against 61
+devices in its schematic, and the loads drawn finger by finger would add about 100 devices
+(buffer, 104 fingers), 27 (detector) and 22 (comparator) with their wiring. The factors are 1.3
+for the whole-macro benches, which carry all four blocks (wake-up, dead tank, clock, power,
+enable phase), 1.15 for the benches that carry the loads on the tank only (core, tuning,
+tuning gain, model), 1.8 for the detector bench and 5 for the buffer bench.
+
+| Bench | ns a run | Runs | CPU-s | CPU-s per ns | Longest run, s | Fault reruns | Estimated CPU-s with the loads drawn |
+|---|---|---|---|---|---|---|---|
+| buffer | 33 | 3 | 35 | 0.35 | 12 | none | 176 |
+| clock | 118 (236 at tt) | 3 | 1813 | 3.84 | 868 | none | 2357 |
+| core | 140 | 3 | 800 | 1.90 | 290 | mirror_reference_slip, 3 runs | 920 |
+| detector | 925 | 18 | 1567 | 0.09 | 96 | threshold_resistor_slip, 3 runs | 2820 |
+| divider | 40 | 1 | 12 | 0.30 | 12 | none | 12 |
+| enable_phase | 960 | 3 | 404 | 0.14 | 142 | none | 526 |
+| model | 62 and a DC sweep of 4060 points | 3 | 2132 | 11.46 | 757 | pair_finger_slip, 3 runs | 2452 |
+| power | 200 (322 at tt) | 3 | 618 | 0.86 | 453 | none | 803 |
+| tuning | 133 | 3 | 1189 | 2.98 | 411 | none | 1367 |
+| tuning_gain | 70 and 17 AC points | 3 | 723 | 3.44 | 244 | none | 832 |
+| wakeup | 130 | 15 | 6804 | 3.49 | 509 | none | 8846 |
+| wakeup_dead | 140 | 15 | 1188 | 0.57 | 96 | none | 1544 |
+
+The spec stage used 17286 CPU-s; the estimate gives about 22650 CPU-s, 1.31 times as much. Scaled
+alike, the spec stage would take about 2980 s, the faults about 2170 s and the core's sign-off
+about 530 s, so CI would take about 95 minutes, over its 90-minute limit. The longest runs would
+be the clock bench at tt (about 1130 s), the model bench (about 870 s) and the wake-up bench
+(about 660 s). The wake-up bench's 15 runs are 39% of the spec stage's CPU time, the clock bench
+at tt runs two 118 ns transients, and the model's DC sweep is most of its run, so these are where
+runs must be cut before the loads are drawn.
+
+The planted faults rerun benches without samples: mirror_reference_slip the core bench (81 to 193
+CPU-s a corner), threshold_resistor_slip the detector bench's nominal runs (78 to 92 CPU-s) and
+pair_finger_slip the model bench (505 CPU-s at tt, 769 at ff_hot and 358 at ss_cold, where the
+run stops once the tank dies out); the two sequencer faults rerun the logic simulation. The
+model fault is the costly one, and the fault stage took 1670 s of wall-clock time against 2271
+CPU-s of fault runs.
