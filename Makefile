@@ -1,6 +1,36 @@
 # mentank build
 
 PYTHON ?= python3
+
+# Delete a half-written target when its recipe fails
+.DELETE_ON_ERROR:
+
+# Check the kit and the flow before anything else
+ifeq ($(filter help clean,$(MAKECMDGOALS)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2, for example export PDK_ROOT=/opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit; set it to the folder that holds ihp-sg13g2)
+endif
+ifeq ($(strip $(FLOW_HOME)),)
+$(error FLOW_HOME is not set; set it to the flow folder of OpenROAD-flow-scripts, for example export FLOW_HOME=/opt/orfs/flow)
+endif
+ifeq ($(wildcard $(FLOW_HOME)/Makefile),)
+$(error FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile)
+endif
+endif
+
+# One wake-up: trim code, tuning voltage and corner
+CODE ?= 4
+VTUNE ?= 0.6
+CORNER ?= tt
+ifneq ($(filter wakeup,$(MAKECMDGOALS)),)
+WAKEUP_ERROR := $(shell $(PYTHON) -m mentank.wakeup_run --check --code '$(CODE)' --vtune '$(VTUNE)' --corner '$(CORNER)' 2>&1)
+ifneq ($(WAKEUP_ERROR),)
+$(error $(WAKEUP_ERROR))
+endif
+endif
 XSCHEM = xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CELLS = osc_core buffer detector comparator
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -8,8 +38,20 @@ STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout layout-plot netlists coil sequencer sequencer-check flow flow-report tables test wakeup crossings plots phase-noise-plot rfmode-study clean
+.PHONY: help all layout layout-plot netlists coil sequencer sequencer-check flow flow-report tables test wakeup crossings plots phase-noise-plot rfmode-study clean
 all: netlists coil sequencer flow layout
+
+help:
+	@echo "make wakeup          one wake-up of the whole macro at tt (CODE=0..7, VTUNE=0.2..1.0, CORNER=tt|ss_cold|ff_hot)"
+	@echo "make all             netlists, coil, sequencer, its OpenROAD flow and every layout"
+	@echo "make test            all, then the Python tests"
+	@echo "make layout          every block drawn in layout/ (GDS in build/layout)"
+	@echo "make layout-plot     the layout pictures in doc/"
+	@echo "make coil            the fitted coil netlist (COIL_TOUCHSTONE=file.s2p fits measured data)"
+	@echo "make plots           the datasheet's wake-up and tuning plots"
+	@echo "make crossings       the crossing runs outside CI (make -j4 crossings)"
+	@echo "make tables RUN=...  the results tables of README and datasheet from the last sign-off run"
+	@echo "make clean           remove build/"
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -51,18 +93,21 @@ build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb: rtl/sequencer.sv flow/
 flow-report: flow
 	$(PYTHON) -m mentank.flow_report
 
-layout: build/layout/osc_core.gds
+# Every block with a layout script; each script writes build/layout/CELL.gds, prints "CELL:" with
+# its size, and lists its resistors in build/layout/CELL.resistors when it has any
+LAYOUTS = $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/osc_core.gds: layout/osc_core.tcl layout/finish_gds.py
+build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	@mkdir -p build/layout
-	@rm -f $@ build/layout/osc_core.resistors
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -q "osc_core:" build/layout/magic.log && test -s $@ || (tail -20 build/layout/magic.log; rm -f $@; false)
-	$(PYTHON) layout/finish_gds.py $@ build/layout/osc_core.resistors
+	@rm -f $@ build/layout/$*.resistors
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep -q "^$*:" build/layout/$*.log && test -s $@ || (tail -20 build/layout/$*.log; rm -f $@; false)
+	@if [ -e build/layout/$*.resistors ]; then $(PYTHON) layout/finish_gds.py $@ build/layout/$*.resistors; fi
 
-layout-plot: doc/osc_core_layout.png
+layout-plot: $(LAYOUTS:%=doc/%_layout.png)
 
-doc/osc_core_layout.png: build/layout/osc_core.gds layout/plot.py
+doc/%_layout.png: build/layout/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
@@ -75,8 +120,8 @@ tables:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-wakeup: all
-	signoff sim signoff/mentank.toml wakeup --corner tt
+wakeup: netlists coil sequencer layout
+	$(PYTHON) -m mentank.wakeup_run --code '$(CODE)' --vtune '$(VTUNE)' --corner '$(CORNER)'
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at ss 1.08 V
 # 85 C and at ff 1.08 V 85 C, the detector with its mismatch samples. Run them side by side

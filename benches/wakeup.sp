@@ -8,7 +8,10 @@
 * edge right behind it. Ready comes about 99 ns after en at every corner, and the run stops
 * 27 ns later, so the 20 ns window of the final values lies after ready.
 .param en_at=4n kick_at={en_at + 5n} vtune_v=0.6 vref_v=0.07
-.param trim0_v=0 trim1_v=0 trim2_v={vdd}
+.param code=4 trim={code}
+.param trim0_v={vdd * (trim - 2 * floor(trim / 2))}
+.param trim1_v={vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+.param trim2_v={vdd * floor(trim / 4)}
 
 .control
 set num_threads=1

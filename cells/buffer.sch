@@ -19,17 +19,17 @@ C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=bias_p}
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R1 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l3 lab=stage1_p}
 C {lab_pin.sym} 400 -370 0 0 {name=l4 lab=bias_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l6 lab=head_p}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=en_b}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.25u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 0 0 0 {name=M1 l=0.25u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=head_p}
 C {lab_pin.sym} 20 30 0 1 {name=l10 lab=stage1_p}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=bias_p}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.25u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=M2 l=0.25u w=18u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=stage1_p}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l15 lab=bias_p}
@@ -44,17 +44,17 @@ C {lab_pin.sym} 620 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 620 30 0 1 {name=l22 lab=stage2_p}
 C {lab_pin.sym} 580 0 0 0 {name=l23 lab=stage1_p}
 C {lab_pin.sym} 620 0 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M6 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l25 lab=stage2_p}
 C {lab_pin.sym} 620 230 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l27 lab=stage1_p}
 C {lab_pin.sym} 620 200 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M7 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M7 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1020 30 0 1 {name=l30 lab=clk}
 C {lab_pin.sym} 980 0 0 0 {name=l31 lab=stage2_p}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M8 l=0.13u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M8 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l33 lab=clk}
 C {lab_pin.sym} 1020 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 980 200 0 0 {name=l35 lab=stage2_p}
@@ -72,17 +72,17 @@ C {lab_pin.sym} 1600 -370 0 0 {name=l38 lab=bias_n}
 C {sg13g2_pr/rppd.sym} 2000 -400 0 0 {name=R11 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -430 0 0 {name=l39 lab=stage1_n}
 C {lab_pin.sym} 2000 -370 0 0 {name=l40 lab=bias_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M13 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M13 l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1620 -170 0 1 {name=l42 lab=head_n}
 C {lab_pin.sym} 1580 -200 0 0 {name=l43 lab=en_b}
 C {lab_pin.sym} 1620 -200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M11 l=0.25u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1600 0 0 0 {name=M11 l=0.25u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=head_n}
 C {lab_pin.sym} 1620 30 0 1 {name=l46 lab=stage1_n}
 C {lab_pin.sym} 1580 0 0 0 {name=l47 lab=bias_n}
 C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M12 l=0.25u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 200 0 0 {name=M12 l=0.25u w=18u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l49 lab=stage1_n}
 C {lab_pin.sym} 1620 230 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1580 200 0 0 {name=l51 lab=bias_n}
@@ -97,17 +97,17 @@ C {lab_pin.sym} 2220 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2220 30 0 1 {name=l58 lab=stage2_n}
 C {lab_pin.sym} 2180 0 0 0 {name=l59 lab=stage1_n}
 C {lab_pin.sym} 2220 0 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=M16 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=M16 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l61 lab=stage2_n}
 C {lab_pin.sym} 2220 230 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 2180 200 0 0 {name=l63 lab=stage1_n}
 C {lab_pin.sym} 2220 200 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M17 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M17 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 2620 30 0 1 {name=l66 lab=clk_dummy}
 C {lab_pin.sym} 2580 0 0 0 {name=l67 lab=stage2_n}
 C {lab_pin.sym} 2620 0 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=M18 l=0.13u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=M18 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 170 0 1 {name=l69 lab=clk_dummy}
 C {lab_pin.sym} 2620 230 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2580 200 0 0 {name=l71 lab=stage2_n}
@@ -124,11 +124,3 @@ C {lab_pin.sym} 20 530 0 1 {name=l79 lab=en_b}
 C {lab_pin.sym} 20 590 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} -20 560 0 0 {name=l81 lab=buf_en}
 C {lab_pin.sym} 20 560 0 1 {name=l82 lab=vss}
-T {estimated wire loads} 1000 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=C3 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -430 0 0 {name=l83 lab=tankp}
-C {lab_pin.sym} 1000 -370 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 -400 0 0 {name=C4 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -430 0 0 {name=l85 lab=tankn}
-C {lab_pin.sym} 1200 -370 0 0 {name=l86 lab=vss}
-T {C3, C4 tank wires, about 50 um of Metal3 from the core on each side, 5 fF} 1030 -470 0 0 0.2 0.2 {}

@@ -49,23 +49,23 @@ C {lab_pin.sym} 320 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l28 lab=hold_replica}
 C {lab_pin.sym} 280 0 0 0 {name=l29 lab=pbias}
 C {lab_pin.sym} 320 0 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M8 to M11 followers, bulk on source for headroom at ss_cold, 8 um wide so that the valley current stays in weak inversion} 630 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 600 0 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+T {M8 to M11 followers, bulk on source for headroom at ss_cold, 8 um wide so that the valley current stays in weak inversion. Two 4 um fingers each, with rfmode=1 because their gates sit on the tank and its centre} 630 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 lab=hold_peak}
 C {lab_pin.sym} 620 30 0 1 {name=l32 lab=follow_d}
 C {lab_pin.sym} 580 0 0 0 {name=l33 lab=tankp}
 C {lab_pin.sym} 620 0 0 1 {name=l34 lab=hold_peak}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M9 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 900 0 0 0 {name=M9 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l35 lab=hold_peak}
 C {lab_pin.sym} 920 30 0 1 {name=l36 lab=follow_d}
 C {lab_pin.sym} 880 0 0 0 {name=l37 lab=tankn}
 C {lab_pin.sym} 920 0 0 1 {name=l38 lab=hold_peak}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M10 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1200 0 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l39 lab=hold_replica}
 C {lab_pin.sym} 1220 30 0 1 {name=l40 lab=follow_d}
 C {lab_pin.sym} 1180 0 0 0 {name=l41 lab=centre}
 C {lab_pin.sym} 1220 0 0 1 {name=l42 lab=hold_replica}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1500 0 0 0 {name=M11 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l43 lab=hold_replica}
 C {lab_pin.sym} 1520 30 0 1 {name=l44 lab=follow_d}
 C {lab_pin.sym} 1480 0 0 0 {name=l45 lab=centre}
@@ -107,13 +107,6 @@ C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C7 model=cap_cmim w=6e-6 l=6e-6 m=1
 T {C7 takes the second harmonic off the centre tap} 630 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 370 0 0 {name=l81 lab=centre}
 C {lab_pin.sym} 600 430 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C5 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
-T {C5, C6 wire load, 2 fF per tank tap} 930 390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 370 0 0 {name=l77 lab=tankp}
-C {lab_pin.sym} 900 430 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C6 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l79 lab=tankn}
-C {lab_pin.sym} 1200 430 0 0 {name=l80 lab=vss}
 T {filter and offset} -400 540 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R4 w=0.5e-6 l=7.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {R4, R5 20 kohm with C3, C4 of 400 fF: 8 ns filter. The large capacitors hold down the latch kickback, which otherwise moves the margin by 10 to 20 mV after each decision} 30 590 0 0 0.2 0.2 {}

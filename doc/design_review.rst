@@ -315,9 +315,15 @@ judging it, for the reason given.
        It refuses double-pi data with 0.3 to 1% noise and accepts data with an unmodelled 5 GHz
        resonance, and it deletes the good netlist before it reads a bad file.
      - serious
-     - None yet.
-     - none yet
-     - next work
+     - The fit is judged on inductance within 3% and Q within 10% from 0.5 to 8 GHz against the
+       data, after the data's noise is estimated and printed and its departure from the fit is
+       smoothed. A residual that holds structure over 3 times the noise's fails with a plain
+       message. The netlist is replaced only after the fit passes, and a row of the wrong column
+       count fails with its line.
+     - tests/test_coil.py with Touchstone files in tests/cases: 1% noise on Y and on S of the
+       project's own networks pass; the 100 ohm, 5 GHz resonance fails and keeps the old netlist;
+       a short row fails. Over 36 noisy sets outside the tests one was refused (design notes)
+     - covered
    * - T8
      - ready never falls if the oscillation stops after ready, because the sequencer ignores det
        after its count.

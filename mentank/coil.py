@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.signal import savgol_coeffs, savgol_filter
 
 ELEMENTS = ("ls_h", "rs_ohm", "rk_ohm", "k", "cox_end_f", "rsi_end_ohm", "csi_end_f",
             "cox_mid_f", "rsi_mid_ohm", "csi_mid_f", "cp_f")
@@ -18,8 +19,21 @@ LOW_BAND_POINTS = 5
 PORT_OHM = 50.0
 STEPS_PER_START = 400
 
-# A fit whose S parameters miss the data by more than this RMS writes no netlist
-MISFIT_LIMIT = 0.02
+# The specification's limits on the fitted coil against its data
+INDUCTANCE_LIMIT_PCT = 3.0
+Q_LIMIT_PCT = 10.0
+
+# Noise smoothing: a cubic Savitzky-Golay window of a fifth of the points
+SMOOTH_ORDER = 3
+SMOOTH_SHARE = 0.2
+SMOOTH_POINTS_MIN = 25
+
+# Noise below this RMS of S is taken as this, the resolution of a good solver or analyser
+NOISE_FLOOR = 1e-4
+
+# The fit's residual, smoothed, may be this many times what noise alone leaves
+STRUCTURE_LIMIT = 3.0
+TWO_PORT_COLUMNS = 9
 
 
 class CoilDataError(ValueError):
@@ -60,6 +74,23 @@ def frequencies(sweep):
 
 # Two-port data
 
+def check_columns(path):
+    """Refuse a two-port file whose data rows do not hold a frequency and four complex entries."""
+    if path.suffix.lower() != ".s2p":
+        return
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CoilDataError(f"{path}: {error}") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split("!")[0].split()
+        if not words or words[0].startswith("#") or words[0].startswith("["):
+            continue
+        if len(words) != TWO_PORT_COLUMNS:
+            raise CoilDataError(f"{path}:{number}: {len(words)} columns, and a two-port row needs "
+                                f"{TWO_PORT_COLUMNS} (frequency and four complex S entries)")
+
+
 def read_touchstone(path):
     """Frequencies and Y parameters of a two-port Touchstone file, through scikit-rf."""
     import skrf
@@ -67,6 +98,7 @@ def read_touchstone(path):
     path = Path(path)
     if not path.is_file():
         raise CoilDataError(f"{path}: no such Touchstone file")
+    check_columns(path)
     # scikit-rf raises many kinds of error on a garbled file, so every one is turned into a data error
     try:
         network = skrf.Network(str(path))
@@ -217,6 +249,12 @@ def bounds(low):
 
 # Fit
 
+def admittance(s):
+    """Y parameters of a stack of two-port S matrices in PORT_OHM."""
+    unit = np.eye(2)
+    return np.linalg.solve(unit + s, unit - s) / PORT_OHM
+
+
 def scattering(y):
     """S parameters in PORT_OHM of a stack of two-port Y matrices."""
     unit = np.eye(2)
@@ -272,12 +310,72 @@ def fit(freq, y, low_stop_hz):
     refined = solve(s_residual, best.x)
     values = {name: float(value) for name, value in element_values(refined.x).items()}
 
-    # Refuse a fit that misses the data
-    missed = misfit(freq, y, values)
-    if not missed <= MISFIT_LIMIT:
-        raise CoilFitError(f"no double-pi fits the data: the best fit misses its S parameters by "
-                           f"{missed:.4f} RMS (limit {MISFIT_LIMIT:g})")
     return values
+
+
+# Judgement against the data
+
+def savgol(values, window):
+    return savgol_filter(values, window, SMOOTH_ORDER, axis=0, mode="interp")
+
+
+def smooth(freq, y, z_model):
+    """The data's differential impedance smoothed along frequency about a model, and the data's noise.
+
+    Returns the smoothed differential impedance, the RMS noise of S that the window took out, and
+    the window. Only the data's departure from the model's impedance is smoothed, in inductance and
+    in resistance, so the window bends no curve of the coil itself, and any structure that the model
+    lacks is kept. The residual of a Savitzky-Golay window is the noise less the part that the
+    window follows, so its RMS is scaled up by 1 / sqrt(1 - h0), h0 being the window's centre weight.
+    """
+    points = len(freq)
+    if points < SMOOTH_POINTS_MIN:
+        raise CoilDataError(f"the data holds {points} points, and the noise estimate needs {SMOOTH_POINTS_MIN} or more")
+    window = max(2 * SMOOTH_ORDER + 3, int(points * SMOOTH_SHARE) // 2 * 2 + 1)
+    centre = savgol_coeffs(window, SMOOTH_ORDER)[window // 2]
+    s = scattering(y)
+    residual = s - (savgol(s.real, window) + 1j * savgol(s.imag, window))
+    noise = float(np.sqrt(np.mean(np.abs(residual) ** 2) / (1 - centre)))
+    omega = 2 * np.pi * np.asarray(freq)
+    departure = differential_impedance(y) - z_model
+    z_smooth = z_model + savgol(departure.real, window) + 1j * omega * savgol(departure.imag / omega, window)
+    return z_smooth, noise, window
+
+
+def structure_ratio(freq, y, values, noise, window):
+    """RMS of the fit's S residual after smoothing, over what white noise of the estimated RMS leaves."""
+    residual = scattering(y_parameters(freq, values)) - scattering(y)
+    smoothed = savgol(residual.real, window) + 1j * savgol(residual.imag, window)
+    centre = savgol_coeffs(window, SMOOTH_ORDER)[window // 2]
+    return float(np.sqrt(np.mean(np.abs(smoothed) ** 2)) / (max(noise, NOISE_FLOOR) * np.sqrt(centre)))
+
+
+def judge(freq, y, values, low, high):
+    """Inductance and Q errors of the fit against the smoothed data in the band, and the residual's structure.
+
+    Raises CoilFitError on a miss of either limit or on structure left in the residual.
+    """
+    freq = np.asarray(freq, dtype=float)
+    z_fit = differential_impedance(y_parameters(freq, values))
+    z_smooth, noise, window = smooth(freq, y, z_fit)
+    l_error, q_error = band_errors_pct(freq, z_fit, z_smooth, low, high)
+    ratio = structure_ratio(freq, y, values, noise, window)
+    scale = float(np.sqrt(np.mean(np.abs(scattering(y)) ** 2)))
+    print(f"coil: data noise {noise:.2e} RMS of S ({100 * noise / scale:.2f} % of its RMS), "
+          f"smoothed over {window} points")
+    print(f"coil: fit against the smoothed data from {low / 1e9:g} to {high / 1e9:g} GHz: "
+          f"inductance {l_error:.2f} %, Q {q_error:.2f} %, residual structure {ratio:.2f} x noise")
+    band = f"from {low / 1e9:g} to {high / 1e9:g} GHz"
+    if not ratio <= STRUCTURE_LIMIT:
+        raise CoilFitError(f"no double-pi fits the data: the fit's residual holds structure {ratio:.1f} times "
+                           f"the data's noise (limit {STRUCTURE_LIMIT:g}), so the data has a part that no "
+                           f"double-pi models")
+    if not l_error <= INDUCTANCE_LIMIT_PCT:
+        raise CoilFitError(f"no double-pi fits the data: inductance off by {l_error:.2f} % {band} "
+                           f"(limit {INDUCTANCE_LIMIT_PCT:g} %)")
+    if not q_error <= Q_LIMIT_PCT:
+        raise CoilFitError(f"no double-pi fits the data: Q off by {q_error:.2f} % {band} (limit {Q_LIMIT_PCT:g} %)")
+    return {"noise": noise, "inductance_error_pct": l_error, "q_error_pct": q_error, "structure": ratio}
 
 
 def element_errors_pct(found, true):
@@ -401,18 +499,20 @@ def print_values(label, values):
 def build(settings_path, out_folder, touchstone=None):
     out = Path(out_folder)
     path = out / "coil.spice"
-
-    # Remove the old netlist first, so that a failed fit leaves none for the benches
-    path.unlink(missing_ok=True)
     settings = load(settings_path)
+    sweep = settings["sweep"]
     freq, y, source = measured_data(settings, touchstone)
     print(f"coil: fitting {len(freq)} points of the {source}")
-    values = fit(freq, y, settings["sweep"]["low_stop_hz"])
+    values = fit(freq, y, sweep["low_stop_hz"])
     print_values("fitted", values)
-    print(f"coil: misfit {misfit(freq, y, values):.6f} RMS of S")
+    judge(freq, y, values, sweep["fit_start_hz"], sweep["fit_stop_hz"])
+
+    # Replace the old netlist only now that the fit has passed
     text = netlist(values, settings["metal"]["tc1_per_k"], settings["metal"]["tnom_c"], settings_path, source)
     out.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    fresh = path.with_suffix(".spice.new")
+    fresh.write_text(text)
+    fresh.replace(path)
     print(f"coil: fitted netlist written to {path}")
     return path
 
@@ -443,8 +543,8 @@ def report(settings_path, netlist_path, out_folder):
         z_ref = differential_impedance(y_parameters(freq, settings["reference"]))
         l_error, q_error = band_errors_pct(freq, z_fit, z_ref, sweep["fit_start_hz"], sweep["fit_stop_hz"])
     else:
-        z_data = differential_impedance(data_y)
         z_at_data = np.interp(data_freq, freq, z_fit.real) + 1j * np.interp(data_freq, freq, z_fit.imag)
+        z_data, _, _ = smooth(data_freq, data_y, z_at_data)
         l_error, q_error = band_errors_pct(data_freq, z_at_data, z_data, sweep["fit_start_hz"], sweep["fit_stop_hz"])
 
     # Recover the network of known values through its own netlist
@@ -484,7 +584,8 @@ def main(argv=None):
                 parser.error("report takes its data from the netlist's own '* Data:' line")
             report(args.data, args.netlist, args.out)
     except (CoilDataError, CoilFitError, RuntimeError) as error:
-        print(f"coil: error: {error}; no netlist written" if args.command == "build" else f"coil: error: {error}",
+        print(f"coil: error: {error}; no netlist written, and any earlier one is left as it was"
+              if args.command == "build" else f"coil: error: {error}",
               file=sys.stderr)
         return 1
     return 0

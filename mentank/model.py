@@ -373,8 +373,8 @@ def common_lines(header, netlist, loads, vdd, noise_input=False, enable_at=None)
     ]
 
 
-def ac_deck(header, netlist, loads, vdd):
-    return common_lines(header, netlist, loads, vdd) + [
+def ac_deck(header, netlist, loads, vdd, tune=True):
+    lines = common_lines(header, netlist, loads, vdd) + [
         "xcoil coil_p coil_n 0 coil",
         # Keep the kick network on the tank, as in the transient, with its pulse out of reach
         "xkick coil_p coil_n bench_kick kick_at=1",
@@ -393,6 +393,10 @@ def ac_deck(header, netlist, loads, vdd):
         "let ztotal = v(coil_p) - v(coil_n)",
         "let zcoil = v(cp) - v(cn)",
         "wrdata model_ac.txt ztotal zcoil",
+    ]
+    if not tune:
+        return lines + [".endc", ".end"]
+    return lines + [
         # Step vtune either side for the tuning gain
         f"alter vtune dc = {TUNE_V - TUNE_STEP_V}",
         "ac lin 2001 1.5e9 3.5e9",
@@ -641,6 +645,23 @@ def wakeup_comparison(time, vdiff, amplitudes, gains, loss, capacitance, kick, k
     }
 
 
+def small_signal(folder, header, netlist, vdd):
+    """Tank mode, loop gain and growth rate from the small-signal admittance alone."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    simulate(folder, "model_ac", ac_deck(header, netlist, load_cells(folder), vdd, tune=False))
+    freq, (z_total, z_coil) = read_complex(folder / "model_ac.txt", 2)
+    f0, capacitance, conductance = tank_mode(freq, 1 / z_total)
+    coil_conductance = float(np.interp(f0, freq, (1 / z_coil).real))
+    return {
+        "f0_mhz": f0 / 1e6,
+        "capacitance_pf": capacitance * 1e12,
+        "loop_gain": -(conductance - coil_conductance) / coil_conductance,
+        "growth_per_ns": growth_rate(conductance, capacitance) * 1e-9,
+        "coil_loss_ms": coil_conductance * 1e3,
+    }
+
+
 def run(folder, header, netlist, vdd, temp_c, max_step=MAX_STEP_S, corner=None):
     """Every figure of the model, the noise contributors, and the reason for any figure left out.
 
@@ -759,10 +780,18 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_S * 1e12,
                         help="maximum step of the start-up transient")
+    parser.add_argument("--small-signal", action="store_true",
+                        help="only the tank mode and loop gain, from one AC run")
     args = parser.parse_args(argv)
     try:
         if not args.folder:
             raise ModelError("no run folder")
+        if args.small_signal:
+            found = small_signal(args.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                 float(os.environ["SIGNOFF_VDD"]))
+            print(cputime.line(cputime.child_seconds()), file=sys.stderr)
+            print_figures(found)
+            return 0
         found, ranked, missing = run(args.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
                                      args.max_step_ps * 1e-12, os.environ.get("SIGNOFF_CORNER"))

@@ -33,6 +33,33 @@ def test_split_loop_moves_only_the_gates_on_the_node():
     assert lines[-1] == ".ends buffer_loop"
 
 
+EXTRACTED = """.subckt buffer vdd vss tankp tankn buf_en clk
+X0 tankp__label13xt0 bias_p__label0xt1 cap_cmim l=12u w=12u
+Rw61 bias_p bias_p__label0xt1 0.3
+Rw63 bias_p bias_p__label0xt2 2.5
+X15 head_p__label1xt2 bias_p__label0xt2 stage1_p__label5xt2 vdd__label4xt5 sg13_lv_pmos w=10u l=0.25u
+X41 vss__label12xt13 bias_p__label0xt2 stage1_p__label5xt1 vss__label12xt12 sg13_lv_nmos w=9u l=0.25u
+X37 vss__label12xt34 bias_pp stage1_n__label7xt0 vss__label12xt33 sg13_lv_nmos w=9u l=0.25u
+.ends buffer
+"""
+
+
+def test_split_loop_takes_the_gates_on_pieces_of_an_extracted_node():
+    print("buffer: probe copy of a netlist extracted with wire resistance")
+    text = buffer.split_loop(EXTRACTED)
+    assert "X15 head_p__label1xt2 loop_gate stage1_p__label5xt2" in text
+    assert "X41 vss__label12xt13 loop_gate stage1_p__label5xt1" in text
+    assert "X37 vss__label12xt34 bias_pp stage1_n__label7xt0" in text
+    assert "Rw63 bias_p bias_p__label0xt2 2.5" in text
+    assert "Vloop loop_gate bias_p dc 0 ac 0" in text
+
+
+def test_split_loop_fails_when_the_node_is_only_gates():
+    pieces_only = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("Rw"))
+    with pytest.raises(MeasureError):
+        buffer.split_loop(pieces_only)
+
+
 def test_split_loop_fails_without_the_cell_or_the_node():
     with pytest.raises(MeasureError):
         buffer.split_loop(NETLIST.replace("buffer", "other"))

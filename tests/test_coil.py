@@ -1,6 +1,7 @@
 # Coil model and fit
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -128,6 +129,94 @@ def test_noisy_touchstone_within_limits(tmp_path, network):
     assert q_error <= 10
 
 
+# Double-pi networks of the project's own, apart from the reference and the known network
+HELD_APART = {
+    "wide": {"ls_h": 1.25e-9, "rs_ohm": 0.95, "rk_ohm": 14.0, "k": 0.25, "cox_end_f": 48e-15,
+             "rsi_end_ohm": 520.0, "csi_end_f": 14e-15, "cox_mid_f": 70e-15, "rsi_mid_ohm": 380.0,
+             "csi_mid_f": 20e-15, "cp_f": 15e-15},
+    "narrow": {"ls_h": 0.85e-9, "rs_ohm": 0.55, "rk_ohm": 9.0, "k": 0.35, "cox_end_f": 32e-15,
+               "rsi_end_ohm": 350.0, "csi_end_f": 10e-15, "cox_mid_f": 45e-15, "rsi_mid_ohm": 260.0,
+               "csi_mid_f": 14e-15, "cp_f": 9e-15},
+}
+CASES = Path(__file__).parent / "cases"
+
+
+def noisy(values, noise, seed):
+    """Complex Gaussian noise, RMS relative to each entry of values."""
+    rng = np.random.default_rng(seed)
+    return values * (1 + noise * (rng.standard_normal(values.shape) + 1j * rng.standard_normal(values.shape)) / np.sqrt(2))
+
+
+def case_file(name, freq, y, what, noise=0.0, seed=1):
+    """Write a Touchstone case into tests/cases; the same seed gives the same file every run."""
+    return write_touchstone(CASES / name, freq, y, what, noise=noise, seed=seed)
+
+
+def build_over_stale(path, out, capsys):
+    """Run the build on path over an earlier netlist; return its exit status, messages and the netlist text."""
+    out.mkdir(exist_ok=True)
+    stale = out / "coil.spice"
+    stale.write_text("* an earlier netlist\n")
+    status = coil.main(["build", "--touchstone", str(path), "--out", str(out)])
+    captured = capsys.readouterr()
+    with capsys.disabled():
+        print(captured.out + captured.err)
+    return status, captured, stale.read_text()
+
+
+def test_noisy_y_data_passes(tmp_path, capsys):
+    data = reference()
+    freq = coil.frequencies(data["sweep"])
+    truth = HELD_APART["wide"]
+    path = case_file("coil_noisy_y.s2p", freq, noisy(coil.y_parameters(freq, truth), 0.01, 11),
+                     "network 'wide' with 1 % complex noise on each Y entry, seed 11")
+    status, captured, text = build_over_stale(path, tmp_path, capsys)
+    assert status == 0
+    assert "data noise" in captured.out
+
+    # The netlist is close to the network, not only to the noisy data
+    values, _, _ = coil.read_netlist(tmp_path / "coil.spice")
+    l_error, q_error = band_errors(values, truth)
+    print(f"against the network: inductance {l_error:.2f} %, Q {q_error:.2f} %")
+    assert l_error <= 3 and q_error <= 10
+
+
+def test_noisy_s_data_passes(tmp_path, capsys):
+    data = reference()
+    freq = coil.frequencies(data["sweep"])
+    truth = HELD_APART["narrow"]
+    path = case_file("coil_noisy_s.s2p", freq, coil.y_parameters(freq, truth),
+                     "network 'narrow' with 1 % complex noise on each S entry, seed 12", noise=0.01, seed=12)
+    status, captured, _ = build_over_stale(path, tmp_path, capsys)
+    assert status == 0
+    noise = float(re.search(r"data noise (\S+) RMS of S \((\S+) %", captured.out)[2])
+
+    # The estimate must find the 1 % that was put in, not half or twice it
+    assert 0.7 < noise < 1.4
+    values, _, _ = coil.read_netlist(tmp_path / "coil.spice")
+    l_error, q_error = band_errors(values, truth)
+    print(f"against the network: inductance {l_error:.2f} %, Q {q_error:.2f} %")
+    assert l_error <= 3 and q_error <= 10
+
+
+def test_series_resonance_fails_and_keeps_the_old_netlist(tmp_path, capsys):
+    data = reference()
+    freq = coil.frequencies(data["sweep"])
+    omega = 2 * np.pi * freq
+
+    # 100 ohm, 1 nH and 1.013 pF in series across the ports resonate at 5 GHz
+    y = coil.y_parameters(freq, data["reference"])
+    across = 1 / (100 + 1j * omega * 1e-9 + 1 / (1j * omega * 1.013e-12))
+    y += across[:, None, None] * np.array([[1, -1], [-1, 1]])
+    path = case_file("coil_resonance.s2p", freq, y, "reference network with 100 ohm, 5 GHz series resonance across the ports")
+    status, captured, text = build_over_stale(path, tmp_path, capsys)
+    assert status == 1
+    assert "no double-pi fits the data" in captured.err
+    assert "structure" in captured.err
+    assert text == "* an earlier netlist\n"
+    assert not (tmp_path / "coil.spice.new").exists()
+
+
 def test_netlist_not_written_when_no_double_pi_fits(tmp_path, capsys):
     data = reference()
     freq = coil.frequencies(data["sweep"])
@@ -138,11 +227,25 @@ def test_netlist_not_written_when_no_double_pi_fits(tmp_path, capsys):
     across = 1 / (5 + 1j * omega * 1e-9 + 1 / (1j * omega * 1.013e-12))
     y += across[:, None, None] * np.array([[1, -1], [-1, 1]])
     path = write_touchstone(tmp_path / "notch.s2p", freq, y, "reference network with a 5 GHz series resonator across")
-    stale = tmp_path / "coil.spice"
-    stale.write_text("* an earlier netlist\n")
-    assert coil.main(["build", "--touchstone", str(path), "--out", str(tmp_path)]) == 1
-    assert "no double-pi fits the data" in capsys.readouterr().err
-    assert not stale.exists()
+    status, captured, text = build_over_stale(path, tmp_path, capsys)
+    assert status == 1
+    assert "no double-pi fits the data" in captured.err
+    assert text == "* an earlier netlist\n"
+
+
+def test_wrong_column_count_fails(tmp_path, capsys):
+    data = reference()
+    freq = coil.frequencies(data["sweep"])
+    good = write_touchstone(tmp_path / "good.s2p", freq, coil.y_parameters(freq, data["reference"]), "")
+    lines = good.read_text().splitlines()
+    lines[0] = "! Generated by tests/test_coil.py: the reference network with the last column of row 5 cut off"
+    lines[6] = lines[6].rsplit(" ", 1)[0]
+    path = CASES / "coil_columns.s2p"
+    path.write_text("\n".join(lines) + "\n")
+    status, captured, text = build_over_stale(path, tmp_path, capsys)
+    assert status == 1
+    assert "8 columns" in captured.err and "needs 9" in captured.err
+    assert text == "* an earlier netlist\n"
 
 
 def test_active_and_capacitive_data_fail():
@@ -287,5 +390,7 @@ def test_report_on_a_touchstone_fit(tmp_path, capsys):
     assert coil.main(["report", "--netlist", str(out / "coil.spice"), "--out", str(tmp_path / "report")]) == 0
     found = figures(capsys.readouterr().out)
     print(found)
-    assert found["inductance_error_pct"] < 0.1
-    assert found["q_error_pct"] < 0.5
+
+    # The data is smoothed before it is compared, and the window bends clean data by a few tenths of a percent
+    assert found["inductance_error_pct"] < 0.5
+    assert found["q_error_pct"] < 1.0

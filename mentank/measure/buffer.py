@@ -26,6 +26,8 @@ def split_loop(netlist, cell="buffer", node="bias_p", copy="buffer_loop"):
     """The cell's subcircuit renamed, with a probe between node and the gates that it drives.
 
     Vloop runs from the gate side (x) to the node (y), Iloop feeds the gate side, and both rest at 0.
+    In a netlist extracted with wire resistance the gates sit on pieces of the node (node__*); they
+    move to the gate side too, which leaves the few ohms of wire between them out of the loop.
     """
     lines = netlist.splitlines()
     start = next((k for k, line in enumerate(lines)
@@ -40,13 +42,15 @@ def split_loop(netlist, cell="buffer", node="bias_p", copy="buffer_loop"):
     for line in lines[start + 1:stop]:
         words = line.split()
         if words and words[0][0] in "xX" and len(words) > 5 and words[5].lower().endswith("mos") \
-                and words[2] == node:
+                and (words[2] == node or words[2].startswith(node + "__")):
             words[2] = "loop_gate"
             line = " ".join(words)
             gates += 1
         body.append(line)
     if gates == 0:
         raise MeasureError(f"no transistor gate on {node} in {cell}")
+    if not any(node in line.split()[1:] for line in body):
+        raise MeasureError(f"nothing but gates on {node} in {cell}")
     head = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{copy}", lines[start].strip(), flags=re.IGNORECASE)
     probe = [f"Vloop loop_gate {node} dc 0 ac 0", "Iloop 0 loop_gate dc 0 ac 0"]
     return "\n".join([head, *body, *probe, f".ends {copy}", ""])

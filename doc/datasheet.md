@@ -412,14 +412,30 @@ the substrate as ground. It must span 0.5 to 8 GHz and hold five points or more 
 
 Starting values are regressed on the points below 2 GHz (series inductance and resistance from
 the odd mode, oxide capacitance from the even mode). The fit then runs from nine starts within
-bounds on every Y entry and is refined on the S parameters. Data that no double-pi fits (an RMS S
-error above 0.02, no inductance, or a negative resistance in the low band) fails with a message
-and leaves no netlist. The header of the netlist names the data it was fitted to, and the coil
-bench parses and simulates that netlist against that data. Note that against measured data the
-bench's errors include the data's own noise. With 0.5% complex noise on S (the reference network
-in tests/test_coil.py, seed 1) the fit stays within 0.15% in inductance and 1.4% in Q of the clean
-network from 0.5 to 8 GHz, while the coil report on that fit gives a point-by-point error of 2.8%
-in inductance and 14.6% in Q against the noisy data.
+bounds on every Y entry and is refined on the S parameters.
+
+The fit is judged as the specification reads, against the data itself. First the data's noise is
+estimated from what a cubic Savitzky-Golay window over a fifth of the points leaves of each S
+entry, and printed. The data's departure from the fit is then smoothed by the same window, in
+inductance and in resistance, so the window bends no curve of the coil itself. A fit passes when
+its differential inductance is within 3% and its Q within 10% of the smoothed data at every point
+from 0.5 to 8 GHz, and when its S residual, smoothed by the window, is at most 3 times what white
+noise of the estimated size would leave. Structure above that, such as a resonance that no
+double-pi has, fails with a message that says so. The netlist is written only after the fit
+passes, so a failed fit or an unreadable file leaves the previous netlist in place. A file whose
+rows do not hold nine columns fails with the line and the count.
+
+| Case (tests/test_coil.py, files in tests/cases) | Noise estimate | Inductance, Q against the smoothed data | Residual structure | Result |
+|---|---|---|---|---|
+| own network with 1% complex noise on Y, seed 11 | 11.2% of S's RMS | 0.32%, 2.26% | 0.89 | netlist written |
+| own network with 1% complex noise on S, seed 12 | 1.00% of S's RMS | 2.66%, 7.70% | 0.99 | netlist written |
+| reference network with a 100 ohm, 5 GHz series resonance across the ports | 0.05% of S's RMS | 7.78%, 15.57% | 81.2 | refused, old netlist kept |
+
+The header of the netlist names the data it was fitted to, and the coil bench parses and
+simulates that netlist against that data, smoothed the same way. Note that 1% noise on S is near
+what the judgement can tell apart from a miss: over 36 noisy sets (three networks, noise on Y or
+on S, six seeds each) one was refused, at 12.7% in Q against its smoothed data (design notes,
+Coil fit judged on the specification's figures).
 
 The coil plot is drawn by `make plots` from the coil data.
 

@@ -999,3 +999,84 @@ pair_finger_slip the model bench (505 CPU-s at tt, 769 at ff_hot and 358 at ss_c
 run stops once the tank dies out); the two sequencer faults rerun the logic simulation. The
 model fault is the costly one, and the fault stage took 1670 s of wall-clock time against 2271
 CPU-s of fault runs.
+
+## Coil fit judged on the specification's figures
+The coil fit refused a double-pi only by its RMS error of S over 0.1 to 20 GHz (0.02). That
+refused true double-pi data with 0.5 to 1% complex noise on Y, whose even mode is small, so the
+noise there is large in S, and it passed data with an unmodelled 100 ohm, 5 GHz series resonance
+whose fit was 14.6% off in inductance and 47% in Q. A bad file also removed the old netlist before
+it was read, so the benches lost their coil. The fit is now judged on inductance within 3% and Q
+within 10% from 0.5 to 8 GHz against the data, after the data's noise is estimated (a cubic
+Savitzky-Golay window over a fifth of the points) and its departure from the fit is smoothed by
+the same window, and a residual that holds structure (smoothed, over 3 times what the noise alone
+leaves) fails. The netlist is written to a new file and moved over the old one only after the fit
+passes.
+
+Smoothing the data's S parameters before taking the impedance left the Q of noisy Y data 18.7%
+off, because the coil is close to a short at 0.5 GHz and the impedance there is a small
+difference of S entries. Smoothing the impedance's inductance and resistance instead bent the
+clean reference by 3.2% in Q near the band's top, where the resistance curves sharply. Smoothing
+only the departure from the fit removes that bias (0.27% on the clean reference). A spline sized
+by the local noise smoothed less than the window and refused 10 of 36 noisy sets.
+
+The three networks (the reference and two networks of the project's own), each with 1% complex
+noise on Y or on S and seeds 1 to 6, gave these results (python3 run of mentank.coil.judge
+outside the tests, figures are inductance / Q error against the smoothed data in %):
+
+| Network | Noise on | Worst inductance | Worst Q | Refused |
+|---|---|---|---|---|
+| reference | S | 1.6 | 8.6 | 0 of 6 |
+| reference | Y | 0.4 | 3.5 | 0 of 6 |
+| own, 1.25 nH | S | 1.4 | 7.3 | 0 of 6 |
+| own, 1.25 nH | Y | 0.4 | 3.3 | 0 of 6 |
+| own, 0.85 nH | S | 2.6 | 12.7 | 1 of 6 (seed 4) |
+| own, 0.85 nH | Y | 0.5 | 6.8 | 0 of 6 |
+
+1% noise on S is therefore near the edge of what the 10% Q limit can tell apart from a miss at
+0.5 GHz, where the coil's Q is lowest. The fits themselves stay within 0.2% in inductance and
+2.7% in Q of the noise-free networks.
+
+## Buffer drawn with fewer fingers
+The schematic buffer had 51 fingers a side, so its extracted netlist would have held about 104
+devices. With rfmode=1 on the first stage (M1, M2 and their dummy-side copies, whose gates sit on
+the AC-coupled tank node) the 51-finger buffer gave a 34.4 ps rising edge at ss_cold against 23.3
+ps without it (buffer bench, schematic), over the 30 ps limit. Every device at 2 fingers gave 31.1
+ps, and M1 and M2 back at 10 and 9 fingers 38.3 ps, because the edge follows the first stage's
+duty cycle. The drawn set (M3 2, M1 2, M2 2, M4 1, M5 4, M6 1, M7 4, M8 2 fingers a side) gives
+27.3 ps on the schematic and 25.4 ps extracted at ss_cold, with 38 MOS devices in all. The plain
+kit symbols do not pass rfmode into the netlist, so M1, M2, M11 and M12 use the kit's RF symbols.
+
+The loop-gain probe of the buffer bench looked for gates on the net bias_p by its exact name. With
+wire resistance the gates sit on pieces of the net (bias_p__label0xt2), so the bench stopped with
+"no transistor gate on bias_p". The probe now also takes the pieces of the net, and fails when no
+gate is found.
+
+Layout rules met while drawing: no via may sit under a MIM (MIM.i), so R1 runs under C1 and reaches
+the gate pad on Metal2; and the kit reads an n-well island narrower than 2.28 um as a pnp, so the
+enable inverter's well is 2.6 um wide.
+
+## Detector drawn with its followers on the RF model
+The followers M8 to M11 are drawn as 2 fingers of 4 um (4 in the schematic before) with rfmode=1,
+the replica too so that it stays a copy of the peak followers. On the macro's detector bench at tt
+(schematic, no mismatch) the swing margin moved from 45.0 to 44.4 mV and the idle margin from 32.7
+to 33.1 mV, and the run cost 223 CPU-s against 88, because rfmode=1 also turns on the kit's
+non-quasi-static model (112,130 time points against 49,255). The two runs without rfmode were
+ngspice reruns of the same deck with the netlist edited, not signoff runs.
+
+Layout rules met while drawing: a 1.4 um stack from a resistor contact up to TopMetal1 left no room
+for a TopVia1 cut once inset, so the comparison found the resistor's tank end open (the stack is
+now 1.8 um wide); and the follower wells stood 1.4 um apart where Magic's nBuLay under them needs
+1.5 um (NBL.b), now 1.9 um.
+
+The threshold fault changed only the schematic's R6. With the detector drawn every bench simulates
+the extracted R6, so the fault would no longer have reached the benches; its patch now shortens R6
+in the layout script too, and the patched layout still matches (20 rhigh segments become 12).
+
+## Estimated wire loads taken out of the drawn blocks
+The buffer's schematic carried 1.8 um MIMs on tankp and tankn (C3, C4, about 5 fF for 50 um of
+Metal3 to the core) and the detector's 1.2 um MIMs (C5, C6, 2 fF a tank tap), which stood for wiring
+while the blocks had no layout. Drawn as MIMs they would have been devices that no layout needs,
+so they are gone from both schematics and layouts, and the blocks' own tank wiring comes from the
+extraction (4.2 fF a side in the buffer, 4.9 fF in the detector). The wiring between blocks is not
+drawn, because the top level is not, so the top level keeps its two estimates on the divider's
+clock and output nets.
