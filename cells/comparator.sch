@@ -44,30 +44,30 @@ T {C1 wire load, 2 fF on the clock} 1330 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -90 0 0 {name=l4 lab=clk_latch}
 C {lab_pin.sym} 1300 -30 0 0 {name=l5 lab=vss}
 T {StrongARM latch} -400 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1, M12 stacked tail, which leaks less than one device while disarmed} 30 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l7 lab=clk_latch}
 C {lab_pin.sym} 20 330 0 1 {name=l8 lab=foot}
 C {lab_pin.sym} 20 300 0 1 {name=l9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M2, M3 nMOS pair: the inputs sit 0.1 to 0.3 V below vdd at every corner, and at vdd while disarmed; 8 um2 each, sized with the latch devices to keep the input offset well inside the 20 mV margin bars} 330 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 170 0 1 {name=l10 lab=mid_p}
 C {lab_pin.sym} 280 200 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 320 230 0 1 {name=l12 lab=tail}
 C {lab_pin.sym} 320 200 0 1 {name=l13 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M3 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M3 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l14 lab=mid_n}
 C {lab_pin.sym} 580 200 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 620 230 0 1 {name=l16 lab=tail}
 C {lab_pin.sym} 620 200 0 1 {name=l17 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M4 to M7 regeneration, long and wide because their mismatch adds to the input offset} 330 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 70 0 1 {name=l18 lab=set_b}
 C {lab_pin.sym} 280 100 0 0 {name=l19 lab=reset_b}
 C {lab_pin.sym} 320 130 0 1 {name=l20 lab=mid_p}
 C {lab_pin.sym} 320 100 0 1 {name=l21 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M5 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M5 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l22 lab=reset_b}
 C {lab_pin.sym} 580 100 0 0 {name=l23 lab=set_b}
 C {lab_pin.sym} 620 130 0 1 {name=l24 lab=mid_n}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 340 560 0 0 {name=l54 lab=reset_b_out}
 C {lab_pin.sym} 340 600 0 0 {name=l55 lab=det}
 C {lab_pin.sym} 340 640 0 0 {name=l56 lab=arm}
 C {lab_pin.sym} 460 600 0 1 {name=l57 lab=det_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l105 lab=foot}
 C {lab_pin.sym} -20 400 0 0 {name=l106 lab=clk_latch}
 C {lab_pin.sym} 20 430 0 1 {name=l107 lab=vss}

@@ -336,9 +336,15 @@ judging it, for the reason given.
        already explains, names no waveform and takes no code, vtune or corner. A failed build
        leaves netlists that make takes as finished.
      - serious
-     - None yet.
-     - none yet
-     - next work
+     - make wakeup runs one wake-up without mismatch, at code 4 and 0.6 V at tt unless CODE, VTUNE
+       and CORNER say otherwise, and refuses values outside the ports' ranges before it builds.
+       It prints ready, the final swing and frequency, signoff's word on its two rows, the waveform
+       and a plot with ready and the 150 ns limit, and ends with exit 0 once the run has finished.
+       The Makefile checks PDK_ROOT and FLOW_HOME first, has a help target and deletes a target
+       whose recipe fails (.DELETE_ON_ERROR).
+     - make wakeup on the build machine (679 s); tests/test_wakeup_run.py; project rows
+       wakeup_ready_typical and wakeup_settled_typical
+     - covered
    * - T10
      - CI took 61 minutes against its 30-minute aim, and extraction with resistance adds cost.
      - serious

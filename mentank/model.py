@@ -34,11 +34,15 @@ FINAL_WINDOW_S = 10e-9
 SETTLED_SHARE = 0.02
 SENSE_OHM = 1.0
 MAX_STEP_S = 10e-12
-DIFFERENTIAL_V = (0.0, 1.4, 0.05)
-# A 0.1 V step in the tank centre moved the amplitude and start-up figures by under 0.03% of
-# their values against 0.05 V (tt, extracted core), at half the sweep's cost.
+# Sweep grid of the pairs' currents
+# 0.1 V steps in the differential voltage and the tail moved the model's amplitude and start-up by
+# 0.22% of their values or less against 0.05 V at every corner (the DC tables of the CI run at
+# 22d6a2d, read again on the coarser grid), at 30% of the sweep's points. A 0.15 V step in the
+# centre moved the amplitude by 8.7%, so the centre keeps 0.1 V. The tail's last step is 0.05 V,
+# so that the grid keeps its top at 0.65 V.
+DIFFERENTIAL_V = (0.0, 1.4, 0.1)
 CENTRE_V = (0.3, 1.2, 0.1)
-TAIL_V = (0.0, 0.65, 0.05)
+TAIL_V = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.65)
 TUNE_V = 0.6
 TUNE_STEP_V = 0.05
 ROOT = Path(__file__).resolve().parents[1]
@@ -433,7 +437,7 @@ def dc_deck(header, netlist, loads, vdd):
     ]
     low, high, step = DIFFERENTIAL_V
     centre_low, centre_high, centre_step = CENTRE_V
-    for tail in steps(TAIL_V):
+    for tail in TAIL_V:
         lines += [
             f"alter vtail dc = {tail}",
             f"dc vdiff {low} {high + step / 2} {step} vcentre {centre_low} {centre_high + centre_step / 2} {centre_step}",

@@ -1080,3 +1080,83 @@ so they are gone from both schematics and layouts, and the blocks' own tank wiri
 extraction (4.2 fF a side in the buffer, 4.9 fF in the detector). The wiring between blocks is not
 drawn, because the top level is not, so the top level keeps its two estimates on the divider's
 clock and output nets.
+
+## Tank loads drawn
+The series resistance of each path that carries tank-frequency current in the buffer and the
+detector is counted by hand below, per side, with Magic's sheet and cut values (Metal1 110
+mohm/sq, Metal2 to Metal5 88 mohm/sq, TopMetal1 18 mohm/sq, Via1 to Via4 9 ohm a cut, contact 15
+ohm a cut, TopVia1's 2.2 ohm a cut standing in for the MIM contact) and 7 ohm/sq for gate poly
+(the kit's rsil figure). Cut counts were read from the GDS. Q is the path's reactance over its
+resistance at 2.5 GHz.
+
+| Path | Pieces | Series R | Load | Q |
+|---|---|---|---|---|
+| buffer, coupling MIM C1 (216 fF) to the first stage's gates | TopMetal1 0.01, 64 MIM cuts 0.03, Metal5 plate 0.09, Via4 to Via1 at 50 cuts each 0.72, 98 contacts 0.15, gate poly 1 sq a finger on 4 fingers 1.75 | 2.75 ohm | 295 ohm | 107 (97 at ss_cold, MIM 10% larger) |
+| detector, tank strap to the follower gates (M8, M9) | TopMetal1 2.2 sq 0.04, 1 TopVia1 2.2, Via4 to Via2 at 16 cuts each 1.7, 2 Via1 4.5, 3 contacts 5.0, Metal1 bar 0.06 | 13.5 ohm | gate about 22 fF, 2.9 kohm | 215 |
+| detector, tank strap to the centre resistors R2, R3 | TopMetal1 0.14, TopVia1 2.2, Via4 to Via2 at 12 cuts each 2.25, 1 Via1 9, 1 contact 15 | 28.6 ohm | 30 kohm resistor | 0.1% of the resistor |
+
+With the gate poly of the followers (two 4 um fingers contacted at one end, about 103 ohm at the
+kit RF model's 20 ohm/sq, plus the model's own 22 ohm) the follower path comes to about 139 ohm,
+a Q of about 21, which loads each tank node like 90 kohm, under 0.2% of the tank's loss. Magic's
+extraction, which has no poly resistance, gives 0.93 ohm from the coupling MIM's plate to the
+buffer's gates. The comparator carries no tank current, so it has no such path.
+
+The extracted counts are 38 MOS devices in the buffer (104 fingers in the first schematic), 19 in
+the detector (27) and 116 in the comparator, of which 104 are the kit's standard cells (125 with
+the first finger counts).
+
+## Comparator drawn
+With the latch clock's track beside reset_b only, the extracted latch decided 4 of 9 judged inputs
+wrong at tt, because the clock coupled 3.4 fF to reset_b and 1.4 fF to set_b. set_b and reset_b
+now run between vss shield tracks, the clock stays out of their span and crosses both halves'
+risers alike on a Metal4 bar, and the two output buffers are mirrored about the axis. The nominal
+extracted threshold moved from +5 mV (shields only) to -1 mV.
+
+The kit's filler cells carry floating poly and active, which the extraction with resistance left
+as a floating net, and the transient then made no progress in 5 minutes. The gap on the axis
+holds only rails and well. With KLU the extracted comparator's operating point failed every
+stepping method, so its bench keeps the default solver. A Via1 centred on a 5 nm half grid lost
+its cut and left a flop's D pin open, which the comparison found; via spots are on a 10 nm grid.
+
+## Faults on short benches, and a coarser model grid
+With all four blocks extracted, each planted fault on the core would have rerun a bench of
+minutes at three corners. Both core faults are now judged on the loop-gain bench, the model's AC
+run alone (about 24 CPU-s a corner at tt). On a patched copy, read with `signoff sim` at each
+corner, mirror_reference_slip gave a loop gain of 1.39 at tt, 1.41 at ss_cold and 1.31 at ff_hot
+against at least 2; the row it was judged on before, the tail current, needed the core bench.
+The threshold fault moved to the detector's own configuration, where its row is judged on the
+detector alone (about 45 CPU-s a corner); the whole macro's nominal detector row, which existed
+only for that fault, is gone.
+
+The model's DC sweep of the pairs' currents went from 0.05 V to 0.1 V steps in the differential
+voltage and the tail. Read again on the coarser grid, the DC tables of the CI run at 22d6a2d
+moved the model's amplitude and start-up figures by 0.22% or less at every corner; a 0.15 V step
+in the tank centre moved the amplitude by 8.7%, so the centre keeps 0.1 V.
+
+## Bench cost with the loads drawn
+CPU seconds of one run at tt with all four blocks extracted with resistance, from `signoff sim
+signoff/mentank.toml BENCH --corner tt` on this machine while other runs shared it, so they read
+high; the CI run at 22d6a2d (core alone extracted) in brackets. These are single runs, not the
+CI's figures.
+
+| Bench | CPU-s at tt | At 22d6a2d |
+|---|---|---|
+| core | 440 | 253 |
+| tuning | 524 | 411 |
+| tuning_gain | 303 | 237 |
+| model (before the grid cut) | 806 | 635 |
+| detector, nominal run | 376 | 83 |
+| power | 826 | 453 |
+| wakeup, nominal run | 668 | 421 (a sample) |
+| loop_gain | 24 | new |
+| buffer alone (buffer.toml) | about 27 | new |
+| comparator alone, a run (comparator.toml, 30 runs) | about 40 | new |
+| detector alone, a run (detector.toml) | about 45 | new |
+
+The detector bench costs most more: rfmode=1 on the three followers adds the RF model's gate
+network to devices that run 925 ns. Scaling the CI run at 22d6a2d by these ratios gives about
+29,600 CPU-s for the whole macro's spec stage, about 65 minutes on 8 cores at the earlier run's
+use of them, against 38 minutes then; the core faults now cost seconds, so CI would come to
+about 80 to 95 minutes with the three new configurations. The estimate is above the 30-minute
+aim; the wake-up bench's 15 runs of 130 ns, fixed by the specification's five samples at three
+corners, stay the largest part (about 10,800 CPU-s).
