@@ -349,11 +349,12 @@ judging it, for the reason given.
      - CI took 61 minutes against its 30-minute aim, and extraction with resistance adds cost.
      - serious
      - The tuning bench that the locked rows read runs the band edges and the smallest-swing points
-       only, and monotonicity, gain and varactor Q run in a second bench. The threshold fault is
-       judged on a nominal detector row without samples. CI prints each bench's CPU time, and the
-       design notes keep a cost table.
-     - the CI log's per-bench CPU times; the cost table in the design notes (Bench cost); the
-       CI run at 22d6a2d took 75 minutes
+       only, and monotonicity, gain and varactor Q run in a second bench. The core faults are judged
+       on the loop-gain bench (seconds a corner) and the threshold fault on the detector alone. The
+       model's DC sweep takes 0.1 V steps. CI prints each bench's CPU time and runs the block
+       configurations beside the whole macro's, and the design notes keep a cost table.
+     - the CI log's per-bench CPU times; the design notes (CI run at 9f116bc): 96 minutes with all
+       four blocks extracted, the whole macro's spec stage bound by 34,440 CPU-s
      - still open
    * - U1
      - rfmode=1 also turns on the kit's non-quasi-static model, and on every tank finger it made
@@ -392,8 +393,11 @@ judging it, for the reason given.
      - Drawn blocks are simulated finger by finger, and with four blocks drawn CI would reach 90 to
        100 minutes.
      - serious
-     - A cost table in the design notes estimates CI with the buffer, detector and comparator
-       drawn, at about 95 minutes. The clock bench at tt and the model bench still have runs over
-       10 minutes (868 and 757 CPU-s in the CI run at 22d6a2d).
-     - the cost table in the design notes (Bench cost); the CI log's per-bench CPU times
+     - The buffer is drawn with 38 fingers for the 104 first planned, the detector with 19 and the
+       comparator with 12 devices besides its standard cells. The CI run at 9f116bc took 96
+       minutes: the whole macro holds 1,047 MOS devices, device evaluation is 72% of a wake-up
+       run, and the wake-up bench's 16 runs are 43% of the CPU time. CI now runs the block
+       configurations beside the macro's run.
+     - the design notes (CI run at 9f116bc, bench cost with the loads drawn); the CI log's per-bench
+       CPU times
      - still open

@@ -19,6 +19,11 @@ VIEW_WORDS = {
     "extracted": "every drawn block on the bench ({drawn}) from its extracted layout ({parasitics})",
     "schematic": "at least one block on the bench simulated from its schematic ({undrawn} have no layout); "
                  "any drawn block on the same bench ({drawn}) is still extracted",
+    # signoff reads a bench as schematic while the kit's standard cells on it have no extracted
+    # layout, even once every block of the project's own is drawn
+    "schematic_cells": "every block drawn here ({drawn}) from its extracted layout ({parasitics}), and the "
+                       "kit's standard cells on the bench (the sequencer's, the divider flop and the output "
+                       "buffer) from their SPICE netlists, with no layout extracted",
     "model": "the project's Python model or the fitted coil network",
     "RTL": "the sequencer's RTL in Icarus",
     "routed": "the sequencer routed by the stock OpenROAD flow, timed in OpenSTA",
@@ -265,9 +270,12 @@ def parasitics_words(config, drawn):
 
 def legend(config, views):
     drawn, undrawn = drawn_cells(config)
-    words = {view: VIEW_WORDS[view].format(drawn=", ".join(drawn) or "none", undrawn=", ".join(undrawn) or "none",
-                                           parasitics=parasitics_words(config, drawn))
-             for view in sorted(views)}
+    def text(view):
+        key = "schematic_cells" if view == "schematic" and drawn and not undrawn else view
+        return VIEW_WORDS[key].format(drawn=", ".join(drawn) or "none", undrawn=", ".join(undrawn) or "none",
+                                      parasitics=parasitics_words(config, drawn))
+
+    words = {view: text(view) for view in sorted(views)}
     return ["", "View: " + "; ".join(f"{view}, {text}" for view, text in words.items()) + "."] if words else []
 
 

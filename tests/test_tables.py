@@ -154,3 +154,12 @@ def test_extraction_words_follow_the_configuration():
     assert tables.parasitics_words(config, ["load"]) == "capacitance only"
     assert tables.parasitics_words(config, ["core", "load"]) == "core with wire resistance, load capacitance only"
     assert "(capacitance only)" in tables.legend({"cell": [{"name": "core"}], "library": {}}, {"extracted"})[1]
+
+
+def test_schematic_view_with_every_block_drawn_names_the_standard_cells():
+    drawn_all = {"cell": [{"name": "core", "layout": "core.gds", "parasitics": "rc"}], "library": {}}
+    text = tables.legend(drawn_all, {"schematic"})[1]
+    assert "standard cells" in text and "none" not in text and "(core)" in text
+    one_undrawn = {"cell": [{"name": "core", "layout": "core.gds"}, {"name": "load"}], "library": {}}
+    text = tables.legend(one_undrawn, {"schematic"})[1]
+    assert "(load have no layout)" in text and "standard cells" not in text

@@ -1160,3 +1160,80 @@ use of them, against 38 minutes then; the core faults now cost seconds, so CI wo
 about 80 to 95 minutes with the three new configurations. The estimate is above the 30-minute
 aim; the wake-up bench's 15 runs of 130 ns, fixed by the specification's five samples at three
 corners, stay the largest part (about 10,800 CPU-s).
+
+## CI run at 9f116bc
+The first CI run with all four blocks drawn and extracted with wire resistance, on a clean clone
+with an empty HOME at 9f116bc, took 5782 s (96 minutes) on 8 cores and exited 1: building 55 s,
+testing 32 s, the three block configurations 359 s, the whole macro 4567 s and the core's own
+sign-off 765 s, one after another.
+
+- buffer, comparator and detector: SIGNOFF PASS each, with zero DRC errors, an LVS match and
+  their rows at tt, ss_cold and ff_hot (buffer_alone_clock_low 0.228 ns at least; comparator:
+  no wrong decision in 30 runs; detector_alone_swing_margin 38.5 mV at least; the threshold fault
+  caught).
+- osc_core: core_swing met on extracted loads (0.734 V at ff_hot at least), so its pending row
+  went; mirror_symmetry still 4.104 fF against 1 fF (pending). SIGNOFF FAIL only because the
+  pending row for core_swing had nothing left to hold.
+- mentank: 53 of 56 rows met and 4 of 4 planted faults caught (both core faults on the loop-gain
+  bench). The misses are clock_divider (150.3% at ss_cold, clk_out 544.6 MHz) and divider_slow_hot
+  (100.03%), both pending and clock_divider recorded as out of reach, and
+  detector_false_alarm (below), which was new; the run ended SIGNOFF FAIL on it.
+
+Against the CI run at 22d6a2d, with the core alone extracted, the rows moved little: smallest
+swing 0.730 V (0.730), tuning edges 2279.4 and 2519.8 MHz (2278.6 and 2517.8), ready 98.9 ns at
+most (98.9), active power 4.71 mW (4.67), power-down current 1.08 uA (1.10), clock at tt
+1171.4 MHz (1167.3), buffer edges 25.2 and 22.7 ps (23.3 and 21.5), the buffer's shortest low
+phase 0.228 ns (0.221), the detector's idle margin 26.2 mV (28.3) and its swing margin 35.1 mV
+(36.4).
+
+CPU seconds of each bench of the whole macro, as the CI log prints them:
+
+| Bench | Runs | CPU-s | Longest run, s |
+|---|---|---|---|
+| wakeup | 16 | 14,892 | 1214 |
+| detector | 15 | 6,347 | 515 |
+| clock | 3 | 3,726 | 1612 |
+| model | 3 | 1,895 | 657 |
+| tuning | 3 | 1,779 | 654 |
+| wakeup_dead | 15 | 1,478 | 110 |
+| core | 3 | 1,237 | 461 |
+| power | 3 | 1,162 | 905 |
+| tuning_gain | 3 | 1,029 | 384 |
+| enable_phase | 3 | 637 | 220 |
+| loop_gain | 3 | 126 | 45 |
+| buffer | 3 | 95 | 34 |
+| divider | 1 | 37 | 37 |
+
+The whole macro's spec stage used 34,440 CPU-s in 4477 s, 7.7 cores busy on average, so it was
+bound by CPU time, not by its longest run. The estimate above (29,600 CPU-s) was 14% low: the
+wake-up runs at ss_cold took 1190 to 1214 CPU-s. The core's own sign-off kept 3 runs of up to
+747 s on 8 cores for 765 s, and the block configurations used 4 cores on average.
+
+Where a wake-up run's time goes, from ngspice's rusage over the first 15 ns of the CI's tt run:
+device evaluation 72% of the analysis time, matrix factoring 21% and solving 3%, at 3.4 Newton
+iterations a time point. The whole macro holds 1,047 MOS devices: 388 in the extracted core, 428
+in the sequencer's standard cells (ten flops of 32 devices), 116 in the comparator, 38 in the
+buffer and 19 in the detector. The sequencer's flops are thus the largest share after the core.
+
+Because the macro's run is bound by CPU time, CI now runs the block configurations and the core's
+own sign-off one after another on two cores beside the macro's run on eight, which fills the cores
+that the macro's run leaves idle and takes the core's own 765 s off the end. The runs' outputs are
+printed in the order of the configurations. By the CPU times above (about 37,700 CPU-s in all) this
+should bring CI to about 85 minutes; the next CI run measures it.
+
+## False alarm with the tank at vdd
+In the CI run at 9f116bc, detector_false_alarm read 1 at ss_cold in mismatch sample 3, with the
+detector and comparator extracted; with their schematics it never fired. The window is the
+bench's third armed window, with the tank held at vdd as a core whose tail never starts would
+leave it. The sample was rerun to 520 ns from the CI's own deck with the detector outputs and the
+comparator's inner nodes written. The followers are cut off, so outp and outn sit at 1.033 and
+1.065 V (margin -32 mV, the right sign). At the first latch decision after arming (495.4 ns) the
+input pair discharges mid_n faster than mid_p (0.727 against 0.836 V at 495.6 ns), as it should,
+but the latch then regenerates the other way: set_b 0.47 V against reset_b 0.54 V at 496.0 ns, and
+det rises. The latch nodes were kicked to 1.11 V, above vdd, by the clock, and the outputs fall
+by about 100 mV at each decision, which is the kickback into the followers' high-impedance nodes.
+With an input common mode so near vdd the input pair runs far above threshold with little gain,
+so the latch pair's own mismatch wins. The comparator's own configuration judges its decision at
+the detector's normal output level only. The row is pending; the fix needs the comparator to
+decide right at an input level near vdd (a latch with less mismatch or an input pair that keeps
+its gain there), with a row of the comparator alone at that level.
