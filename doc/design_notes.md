@@ -1237,3 +1237,43 @@ so the latch pair's own mismatch wins. The comparator's own configuration judges
 the detector's normal output level only. The row is pending; the fix needs the comparator to
 decide right at an input level near vdd (a latch with less mismatch or an input pair that keeps
 its gain there), with a row of the comparator alone at that level.
+
+## Crossing runs with all four blocks drawn
+`make -j4 crossings` ran once outside CI at 9f116bc, from the CI clone's build, with nothing else
+beside it, in 2027 s of wall-clock time on 8 cores. Each bench ran once at ss, 1.08 V, 85 C and at
+ff, 1.08 V, 85 C, with all four blocks extracted with wire resistance (signoff calls the view
+schematic because the kit's standard cells have no layout), without mismatch except for the
+detector's five samples. Every run finished. By the CPU times in their logs, the wake-up runs
+took 648 CPU-s at ss, 1.08 V, 85 C and 643 at ff, 1.08 V, 85 C, the tuning runs 507 and 493, the
+clock run 704 and each detector sample 437 at most; those that did not finish last time were
+starved of CPU, not stuck.
+
+| Bench, figure | ss, 1.08 V, 85 C | ff, 1.08 V, 85 C |
+|---|---|---|
+| core: booster settling | 3.95 ns | 2.93 ns |
+| core: tail current | 2.37 mA | 2.83 mA |
+| core: off current | 0.008 uA | 0.21 uA |
+| buffer: self-bias settling, loop phase margin | 6.31 ns, 85.1 deg | 5.31 ns, 88.4 deg |
+| buffer: clock edges, shortest low phase | 24.9 and 23.8 ps, 0.235 ns | 17.0 and 16.6 ps, 0.234 ns |
+| detector, 5 samples: idle margin | 27.8 to 29.7 mV | 25.0 to 29.6 mV |
+| detector, 5 samples: swing margin | 34.6 to 36.7 mV | 43.2 to 47.9 mV |
+| detector, 5 samples: det after arming, false alarms | 20.6 to 20.7 ns, none | 20.2 ns, none |
+| detector, 5 samples: off current, detector and comparator | 0.0001 and 0.020 uA | 0.007 and 0.083 uA |
+| comparator, 5 samples: latch node from its rail while disarmed | 0.094% | 0.096% |
+| enable_phase: failing cases of 16 | 0 | 0 |
+| tuning: band, overlap | 2218.4 to 2506.3 MHz, 21.5 MHz | 2289.4 to 2534.6 MHz, 22.0 MHz |
+| tuning: smallest swing, bank stress | 0.669 V, 1.085 V | 0.676 V, 1.096 V |
+| wakeup (code 4, 0.6 V): ready after enable | 98.9 ns | 98.5 ns |
+| wakeup: ready less amplitude settled, less frequency settled | 87.2 and 88.0 ns | 92.2 and 93.2 ns |
+| wakeup: final swing and frequency | 0.703 V, 2308.7 MHz | 0.693 V, 2358.1 MHz |
+| wakeup: varactor gate level, bank stress | -1.43 mV, 1.431 V | 1.23 mV, 1.354 V |
+| clock at code 0, 0.2 V: clk_out, divide error | 682.0 MHz, 85.3% | not run |
+
+Every row these benches carry holds at both crossings but the divider's: the clock bench at ss,
+1.08 V, 85 C reads 682.0 MHz at the band top, a divide error of 85.3%, the kit flop's failure
+that clock_divider (out of reach) and divider_slow_hot record in the pending list. The tuning
+band's low edge at ff, 1.08 V, 85 C is now 2289.4 MHz, 10.6 MHz inside the 2300 MHz limit (2299.9
+MHz in the earlier crossing run, before the loads were drawn). The clock bench's clock_typical
+row reads no value at ss, 1.08 V, 85 C, because the deck runs the centre code at the typical
+supply only, as the specification gives that row at tt. The false alarm that the CI run found at
+ss_cold (1.20 V, -40 C) in sample 3 did not appear at either crossing.
