@@ -1277,3 +1277,32 @@ MHz in the earlier crossing run, before the loads were drawn). The clock bench's
 row reads no value at ss, 1.08 V, 85 C, because the deck runs the centre code at the typical
 supply only, as the specification gives that row at tt. The false alarm that the CI run found at
 ss_cold (1.20 V, -40 C) in sample 3 did not appear at either crossing.
+
+## CI run at c9260eb
+With the block configurations and the core's own sign-off running beside the whole macro's, the
+CI run on a clean clone with an empty HOME at c9260eb took 5194 s (87 minutes) on 8 cores, under
+the 90-minute limit: building 47 s, testing 26 s, the whole macro 5116 s, and beside it the buffer
+87 s, the comparator 929 s, the detector 299 s and the core 1458 s. The whole macro's benches used
+about 34,870 CPU-s, as before. The buffer, comparator and detector ended SIGNOFF PASS again and
+the core SIGNOFF OPEN (mirror_symmetry, pending).
+
+The run exited 1. In the detector bench at ss_cold, mismatch sample 5 gave no figures: the
+operating point of the enabled core, which the bench takes the tank common mode from, failed
+dynamic gmin, true gmin and source stepping ("trouble with node xibias.ref", the bench's bias
+mirror), so the six rows of that bench other than the false alarm had no value there and failed.
+In the CI run at 9f116bc the same sample had converged. The detector and comparator netlists that
+signoff extracted were the same in both runs, and the ss_cold sample 3 false alarm came back with
+the same figures, but the core's extracted netlist differs from run to run (the two
+configurations of one run give two orders of the same 434 devices from GDS files that differ only
+in their time stamps), so a sample's seed draws its variation on other core devices each time.
+The failing sample's own deck, rerun with its operating point alone, converged without KLU
+(tank common mode 0.545 V) and failed again with it, the same KLU failure as the comparator's.
+Two fixes were tried on decks of the bench and neither is in the product: the whole bench without
+KLU failed the transient's own operating point, with the core left out, in sample 1 of another
+extraction, and so did the bench with the default solver for the core's operating point and
+`option klu` set in the control section before the transient. On the failing sample's own
+deck with KLU, ngspice's transient operating point set by `optran 1 1 1 1n 200n 0` failed
+("trouble with node tail_en"), `optran 1 1 1 10n 1u 0` failed as before, and `optran 0 0 0 1n
+100n 0` gave no result within 300 s. The next step is an operating point for the core that does
+not depend on the solver, for example the tank common mode from the core bench's own run at the
+same corner and sample.
