@@ -344,7 +344,7 @@ judging it, for the reason given.
        and a plot with ready and the 150 ns limit, and ends with exit 0 once the run has finished.
        The Makefile checks PDK_ROOT and FLOW_HOME first, has a help target and deletes a target
        whose recipe fails (.DELETE_ON_ERROR).
-     - make wakeup on the build machine (679 s); tests/test_wakeup_run.py; project rows
+     - make wakeup on a clean clone with an empty HOME (817 s); tests/test_wakeup_run.py; project rows
        wakeup_ready_typical and wakeup_settled_typical
      - covered
    * - T10

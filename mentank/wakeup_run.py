@@ -119,7 +119,7 @@ def main(argv=None):
     out = Path(args.out)
     command = ["signoff", "sim", args.config, "wakeup", "--corner", corner, "--samples", "0",
                "--at", f"code={code}", "--at", f"vtune_v={vtune:g}", "--out", str(out)]
-    print(f"wakeup: simulating code {code}, vtune {vtune:g} V at {corner} (about 11 minutes on one core)")
+    print(f"wakeup: simulating code {code}, vtune {vtune:g} V at {corner} (about 14 minutes on one core)")
     print("wakeup: " + " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
