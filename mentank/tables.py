@@ -270,12 +270,12 @@ def parasitics_words(config, drawn):
 
 def legend(config, views):
     drawn, undrawn = drawn_cells(config)
-    def text(view):
+    def view_words(view):
         key = "schematic_cells" if view == "schematic" and drawn and not undrawn else view
         return VIEW_WORDS[key].format(drawn=", ".join(drawn) or "none", undrawn=", ".join(undrawn) or "none",
                                       parasitics=parasitics_words(config, drawn))
 
-    words = {view: text(view) for view in sorted(views)}
+    words = {view: view_words(view) for view in sorted(views)}
     return ["", "View: " + "; ".join(f"{view}, {text}" for view, text in words.items()) + "."] if words else []
 
 
