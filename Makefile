@@ -85,9 +85,11 @@ build/verify/sequencer_tb.vvp: rtl/sequencer.sv verify/sequencer_tb.sv
 
 flow: build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb
 
+# The flow's own makefile runs one step at a time: under make -j4 it asked for a floorplan file
+# before the step that writes it.
 build/flow/results/ihp-sg13g2/sequencer/base/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc
 	@mkdir -p build/flow
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_ROOT=$(CURDIR) \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk PROJECT_ROOT=$(CURDIR) \
 		WORK_HOME=$(CURDIR)/build/flow > build/flow/flow.log 2>&1 || (tail -40 build/flow/flow.log; false)
 
 flow-report: flow

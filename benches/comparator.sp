@@ -4,7 +4,7 @@ mentank comparator decision bench
 
 .param margin=20m
 .param step={margin / 10}
-.param drop_low=0.3 drop_high=0.1 drop_mid=0.2
+.param drop_low=0.3 drop_high=0.1 drop_mid=0.2 drop_top=0.03
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -17,29 +17,31 @@ Varm arm_src 0 pwl(0 0 5.5n 0 5.6n {vdd})
 xarm arm arm_src bench_drive
 
 * input schedule
-* The first decision comes at 45 ns, then one every 20 ns. Four blocks of three decisions each
+* The first decision comes at 45 ns, then one every 20 ns. Six blocks of three decisions each
 * hold one input: the margin above and then below at the lower common mode, the same at the
-* higher one. Each change falls 1 ns after a decision, and the filter below takes about two
-* periods to settle, so only the last two decisions of a block are judged. The input then
-* steps from the margin below to the margin above, a tenth of it at each decision, at the middle
-* common mode, for the threshold.
+* higher one, then the margin below and above at the top common mode, 0.03 V below vdd, where the
+* detector's outputs sit when the tank stays at vdd. Each change falls 1 ns after a decision, and
+* the filter below takes about two periods to settle, so only the last two decisions of a block
+* are judged. The input then steps from the margin below to the margin above, a tenth of it at each
+* decision, at the middle common mode, for the threshold.
 Vdiff diff 0 pwl(0 {margin} 86n {margin} 86.1n {-margin} 146n {-margin} 146.1n {margin}
-+ 206n {margin} 206.1n {-margin} 306n {-margin}
-+ 306.1n {-margin + 1 * step} 326n {-margin + 1 * step} 326.1n {-margin + 2 * step}
-+ 346n {-margin + 2 * step} 346.1n {-margin + 3 * step} 366n {-margin + 3 * step}
-+ 366.1n {-margin + 4 * step} 386n {-margin + 4 * step} 386.1n {-margin + 5 * step}
-+ 406n {-margin + 5 * step} 406.1n {-margin + 6 * step} 426n {-margin + 6 * step}
-+ 426.1n {-margin + 7 * step} 446n {-margin + 7 * step} 446.1n {-margin + 8 * step}
-+ 466n {-margin + 8 * step} 466.1n {-margin + 9 * step} 486n {-margin + 9 * step}
-+ 486.1n {-margin + 10 * step} 506n {-margin + 10 * step} 506.1n {-margin + 11 * step}
-+ 526n {-margin + 11 * step} 526.1n {-margin + 12 * step} 546n {-margin + 12 * step}
-+ 546.1n {-margin + 13 * step} 566n {-margin + 13 * step} 566.1n {-margin + 14 * step}
-+ 586n {-margin + 14 * step} 586.1n {-margin + 15 * step} 606n {-margin + 15 * step}
-+ 606.1n {-margin + 16 * step} 626n {-margin + 16 * step} 626.1n {-margin + 17 * step}
-+ 646n {-margin + 17 * step} 646.1n {-margin + 18 * step} 666n {-margin + 18 * step}
-+ 666.1n {-margin + 19 * step} 686n {-margin + 19 * step} 686.1n {margin})
++ 206n {margin} 206.1n {-margin} 326n {-margin} 326.1n {margin} 386n {margin} 386.1n {-margin}
++ 426n {-margin} 426.1n {-margin + 1 * step} 446n {-margin + 1 * step} 446.1n {-margin + 2 * step}
++ 466n {-margin + 2 * step} 466.1n {-margin + 3 * step} 486n {-margin + 3 * step}
++ 486.1n {-margin + 4 * step} 506n {-margin + 4 * step} 506.1n {-margin + 5 * step}
++ 526n {-margin + 5 * step} 526.1n {-margin + 6 * step} 546n {-margin + 6 * step}
++ 546.1n {-margin + 7 * step} 566n {-margin + 7 * step} 566.1n {-margin + 8 * step}
++ 586n {-margin + 8 * step} 586.1n {-margin + 9 * step} 606n {-margin + 9 * step}
++ 606.1n {-margin + 10 * step} 626n {-margin + 10 * step} 626.1n {-margin + 11 * step}
++ 646n {-margin + 11 * step} 646.1n {-margin + 12 * step} 666n {-margin + 12 * step}
++ 666.1n {-margin + 13 * step} 686n {-margin + 13 * step} 686.1n {-margin + 14 * step}
++ 706n {-margin + 14 * step} 706.1n {-margin + 15 * step} 726n {-margin + 15 * step}
++ 726.1n {-margin + 16 * step} 746n {-margin + 16 * step} 746.1n {-margin + 17 * step}
++ 766n {-margin + 17 * step} 766.1n {-margin + 18 * step} 786n {-margin + 18 * step}
++ 786.1n {-margin + 19 * step} 806n {-margin + 19 * step} 806.1n {margin})
 Vcm cm 0 pwl(0 {vdd - drop_low} 146n {vdd - drop_low} 146.1n {vdd - drop_high} 266n {vdd - drop_high}
-+ 266.1n {vdd - drop_mid})
++ 266.1n {vdd - drop_top} 386n {vdd - drop_top} 386.1n {vdd - drop_mid})
+
 Bp inp_src 0 v = v(cm) + v(diff) / 2
 Bn inn_src 0 v = v(cm) - v(diff) / 2
 
@@ -61,7 +63,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk arm det diff cm inp inn
-tran 0.2n 725n 0 0.2n
+tran 0.2n 845n 0 0.2n
 wrdata comparator.txt v(clk) v(arm) v(det) v(diff) v(cm) v(inp) v(inn)
 
 * CPU time of the run, for the CI log

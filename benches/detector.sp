@@ -3,19 +3,21 @@ mentank detector and comparator bench
 .include stimulus.inc
 .include ../build/coil/coil.spice
 
-* tank_cm is replaced by the core's own common mode from the operating point below.
+* The deck runs twice. The first pass holds the enabled core alone with its tank loads, for the
+* tank common mode at its operating point; the second holds the detector and comparator with the
+* tank driven at that common mode, for the transient. The comparator's latch and the sample flop
+* are kept out of the first pass: with them in, the operating point failed in one mismatch sample
+* (the comparator bench found the extracted latch's own operating point failing with KLU). The
+* second pass raises every source from 0 V over its first 2 ns, so that its operating point is the
+* one with every node at 0 V, and keeps its waveforms from 20 ns on, once the logic has come up
+* (det glitches high for about 0.1 ns while the supplies rise); its first event comes at 80 ns.
 .param tank_cm=0.7 core_on=1
 .param vref_v=0.07
 .param freq=2.4e9
+.param t_rise=2n
 
-* supplies, one for each block so that each block's off current is seen alone
-Vdd vdd 0 {vdd}
-Vcmp vdd_cmp 0 {vdd}
-Vload vload 0 {vdd}
-
-* core on the fitted coil with its tank loads, code 4 at 0.6 V
-* It is there for the operating point only, and left out of the transient.
 .if (core_on == 1)
+* core on the fitted coil with its tank loads, code 4 at 0.6 V
 Vcore vdd_core 0 {vdd}
 Vbench vbench 0 {vdd}
 Xibias ibias vbench bench_ibias
@@ -31,7 +33,12 @@ Rtune tune_src vtune 1k
 xcore vdd_core 0 coil_p coil_n ibias tail_en trim0 trim1 trim2 vtune div_run osc_core
 xcoil coil_p coil_n 0 coil
 .include tank_loads.inc
-.endif
+.else
+
+* supplies, one for each block so that each block's off current is seen alone
+Vdd vdd 0 pwl(0 0 {t_rise} {vdd})
+Vcmp vdd_cmp 0 pwl(0 0 {t_rise} {vdd})
+Vload vload 0 pwl(0 0 {t_rise} {vdd})
 
 * tank drive schedule
 * The tank floats at vdd while disarmed at either end of the first part. In between, each armed
@@ -40,7 +47,7 @@ xcoil coil_p coil_n 0 coil
 * leave it. Two more armed windows then step the swing from 0.1 to 0.4 V in 50 mV steps of 20 ns,
 * with vref 20% below and then 20% above its value, for the threshold's slope. Each window's swing
 * falls 5 ns after arm, once det has been cleared.
-Vcm cm 0 pwl(0 {vdd} 80n {vdd} 82n {tank_cm} 385n {tank_cm} 387n {vdd} 560n {vdd} 562n {tank_cm} 925n {tank_cm})
+Vcm cm 0 pwl(0 0 {t_rise} {vdd} 80n {vdd} 82n {tank_cm} 385n {tank_cm} 387n {vdd} 560n {vdd} 562n {tank_cm} 925n {tank_cm})
 Vswing swing 0 pwl(0 0 180n 0 181n 0.36 280n 0.36 281n 0.4 380n 0.4 381n 0
 + 594n 0 595n 0.10 614n 0.10 615n 0.15 634n 0.15 635n 0.20 654n 0.20 655n 0.25 674n 0.25 675n 0.30
 + 694n 0.30 695n 0.35 714n 0.35 715n 0.40 734n 0.40 740.5n 0.40 741.5n 0 774n 0 775n 0.10 794n 0.10
@@ -59,15 +66,17 @@ Varm arm_src 0 pwl(0 0 95.5n 0 95.6n {vdd} 175.5n {vdd} 175.6n 0 195.5n 0 195.6n
 + 275.5n {vdd} 275.6n 0 295.5n 0 295.6n {vdd} 375.5n {vdd} 375.6n 0 475.5n 0 475.6n {vdd}
 + 555.5n {vdd} 555.6n 0 565.5n 0 565.6n {vdd} 735.5n {vdd} 735.6n 0 745.5n 0 745.6n {vdd} 915.5n {vdd} 915.6n 0)
 xarm arm arm_src bench_drive
-Vref vref_src 0 pwl(0 {vref_v} 560n {vref_v} 561n {0.8 * vref_v} 740n {0.8 * vref_v} 741n {1.2 * vref_v})
+Vref vref_src 0 pwl(0 0 {t_rise} {vref_v} 560n {vref_v} 561n {0.8 * vref_v} 740n {0.8 * vref_v} 741n {1.2 * vref_v})
 xref vref vref_src bench_drive
 
 * detector and comparator, with a flop as the sequencer's input load on det
 xdet vdd 0 tankp tankn vref arm outp outn detector
 xcmp vdd_cmp 0 outp outn clk arm det comparator
 xsample det_q det_qn clk det arm vload 0 sg13g2_dfrbp_1
+.endif
 
-.include klu.inc
+* The core's operating point is solved with the default solver, and the transient with KLU, which
+* the control section switches to after its reset.
 
 .control
 set num_threads=1
@@ -81,9 +90,10 @@ print core_cm
 alterparam tank_cm = $&core_cm
 alterparam core_on = 0
 reset
+option klu
 
 save clk arm det outp outn cm swing vref vdd#branch vcmp#branch xcmp.set_b xcmp.reset_b xcmp.mid_p xcmp.mid_n xcmp.det_b xcmp.set_b_out xcmp.reset_b_out xcmp.clk_latch xcmp.clk_first xcmp.clk_enable
-tran 20p 925n 0 20p
+tran 20p 925n 20n 20p
 let margin = v(outp) - v(outn)
 let supply = -vdd#branch
 let supply_cmp = -vcmp#branch

@@ -51,7 +51,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l7 lab=clk_latch}
 C {lab_pin.sym} 20 330 0 1 {name=l8 lab=foot}
 C {lab_pin.sym} 20 300 0 1 {name=l9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M2, M3 nMOS pair: the inputs sit 0.1 to 0.3 V below vdd at every corner, and at vdd while disarmed; 8 um2 each, sized with the latch devices to keep the input offset well inside the 20 mV margin bars} 330 190 0 0 0.2 0.2 {}
+T {M2, M3 nMOS pair: the inputs sit 0.1 to 0.3 V below vdd at every corner, within 0.03 V of vdd when the tank stays at vdd, and at vdd while disarmed; 8 um2 each, sized with the latch devices to keep the input offset well inside the 20 mV margin bars} 330 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 170 0 1 {name=l10 lab=mid_p}
 C {lab_pin.sym} 280 200 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 320 230 0 1 {name=l12 lab=tail}
@@ -61,23 +61,23 @@ C {lab_pin.sym} 620 170 0 1 {name=l14 lab=mid_n}
 C {lab_pin.sym} 580 200 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 620 230 0 1 {name=l16 lab=tail}
 C {lab_pin.sym} 620 200 0 1 {name=l17 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M4 to M7 regeneration, long and wide because their mismatch adds to the input offset} 330 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.26u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4 to M7 regeneration, four times as wide as first drawn at the same length, which keeps their speed: with the inputs near vdd the pair has little gain and the latch mismatch sets most of the input offset; at 0.03 V below vdd and ss_cold the extracted offsets of ten samples spread over more than 33 mV at 4 and 2 um wide (one beyond the 20 mV ramp), and over 22 to 28 mV at these widths at tt, ss_cold and ff_hot (design notes)} 330 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 70 0 1 {name=l18 lab=set_b}
 C {lab_pin.sym} 280 100 0 0 {name=l19 lab=reset_b}
 C {lab_pin.sym} 320 130 0 1 {name=l20 lab=mid_p}
 C {lab_pin.sym} 320 100 0 1 {name=l21 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M5 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M5 l=0.26u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l22 lab=reset_b}
 C {lab_pin.sym} 580 100 0 0 {name=l23 lab=set_b}
 C {lab_pin.sym} 620 130 0 1 {name=l24 lab=mid_n}
 C {lab_pin.sym} 620 100 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M6 l=0.26u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l27 lab=set_b}
 C {lab_pin.sym} 280 0 0 0 {name=l28 lab=reset_b}
 C {lab_pin.sym} 320 0 0 1 {name=l29 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.26u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 620 30 0 1 {name=l31 lab=reset_b}
 C {lab_pin.sym} 580 0 0 0 {name=l32 lab=set_b}
@@ -126,3 +126,14 @@ C {lab_pin.sym} 20 370 0 1 {name=l105 lab=foot}
 C {lab_pin.sym} -20 400 0 0 {name=l106 lab=clk_latch}
 C {lab_pin.sym} 20 430 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M13, M14 hold the tail at vdd while disarmed, one beside each half of the pair; left floating, the tail climbed back through the pair's subthreshold current for some 100 ns after each disarm, and the comparator drew about 20 nA more for it at ff_hot} 1530 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 -30 0 1 {name=l900 lab=vdd}
+C {lab_pin.sym} 1520 30 0 1 {name=l901 lab=tail}
+C {lab_pin.sym} 1480 0 0 0 {name=l902 lab=arm}
+C {lab_pin.sym} 1520 0 0 1 {name=l903 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l904 lab=vdd}
+C {lab_pin.sym} 1520 230 0 1 {name=l905 lab=tail}
+C {lab_pin.sym} 1480 200 0 0 {name=l906 lab=arm}
+C {lab_pin.sym} 1520 200 0 1 {name=l907 lab=vdd}

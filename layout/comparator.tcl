@@ -3,10 +3,11 @@
 # Device sizes from cells/comparator.sch: w (um), l (um), fingers. Every device is one finger
 # but the input pair, whose two 8 um fingers share the middle stripe.
 set size(pair) {16 0.5 2}           ;# M2 M3
-set size(latch_n) {4 0.26 1}        ;# M4 M5
-set size(latch_p) {2 0.26 1}        ;# M6 M7
+set size(latch_n) {16 0.26 1}       ;# M4 M5
+set size(latch_p) {8 0.26 1}        ;# M6 M7
 set size(precharge) {1 0.13 1}      ;# M8 to M11
 set size(tail) {4 0.13 1}           ;# M1 M12
+set size(hold) {0.5 0.13 1}         ;# M13 M14
 # clock load MIM C1, w l (um)
 set mim_load {1.2 1.2}
 
@@ -290,6 +291,42 @@ set vss_x 7.4
 set vdd_x 6.4
 tap p [expr {-$vdd_x + 0.5}] $tap_y [expr {$vdd_x - 0.5}] [expr {$tap_y + 0.6}]
 rect metal1 [expr {-$vss_x - 0.15}] [expr {$tap_y + 0.02}] [expr {$vss_x + 0.15}] [expr {$tap_y + 0.58}]
+
+# Tail holds M13 and M14, one beside each half of the pair in an n-well island of its own: drain
+# (inner stripe) to the tail strap on Metal1, source (outer stripe) and the well tap out to the
+# vdd strap, gate up to a contact above and down to the arm track on Metal2
+lassign $size(hold) hold_w hold_l
+set hold_x0 4.9
+set hold_y [expr {$pair_y + 1.0}]
+foreach s {-1 1} {
+    set flip $s
+    mos p $hold_x0 $hold_y $hold_w $hold_l
+    set hold_x1 [expr {$hold_x0 + 0.8 + $hold_l}]
+    set hd [expr {$hold_x0 + 0.2}]
+    set hs [expr {$hold_x1 - 0.2}]
+    set hg [expr {$hold_x0 + 0.4}]
+    set hc [expr {$hg + $hold_l / 2}]
+    set top [expr {$hold_y + $hold_w}]
+    rect poly $hg [expr {$hold_y - 0.18}] [expr {$hg + $hold_l}] [expr {$top + 0.4}]
+    poly_contact $hc [expr {$top + 0.55}]
+    via1 $hc [expr {$top + 0.55}]
+    pad metal2 $hc [expr {$top + 0.55}]
+    terminal arm $hc [expr {$top + 0.55}] metal2
+    # well tap right of the source, on the same Metal1 as the source's strap to vdd
+    set tx0 [expr {$hold_x1 + 0.4}]
+    tap n $tx0 $hold_y [expr {$tx0 + 0.5}] [expr {$hold_y + 0.6}]
+    set ys [expr {$hold_y + 0.3}]
+    rect metal1 [expr {$hs - 0.105}] [expr {$ys - 0.13}] [expr {$vdd_x + 0.15}] [expr {$ys + 0.13}]
+    rect metal2 [expr {$vdd_x - 0.3}] [expr {$ys - 0.2}] [expr {$vdd_x + 0.3}] [expr {$ys + 0.2}]
+    rect via1 [expr {$vdd_x - 0.1}] [expr {$ys - 0.1}] [expr {$vdd_x + 0.1}] [expr {$ys + 0.1}]
+    rect via2 [expr {$vdd_x - 0.1}] [expr {$ys - 0.1}] [expr {$vdd_x + 0.1}] [expr {$ys + 0.1}]
+    # at least 2.28 um each way: the kit's GDS reading takes a smaller n-well island for a pnp
+    rect nwell [expr {$hold_x0 - 0.31}] [expr {$hold_y - 0.4}] [expr {$tx0 + 0.81}] [expr {$hold_y + 2.1}]
+    # drain down to the tail strap and along it
+    rect metal1 [expr {$hd - 0.105}] [expr {$tail_strap - 0.105}] [expr {$hd + 0.105}] [expr {$hold_y + 0.1}]
+    rect metal1 [expr {-$pair_x0 - 0.2}] [expr {$tail_strap - 0.105}] [expr {$hd + 0.105}] [expr {$tail_strap + 0.105}]
+}
+set flip 1
 
 # One half of the latch; the right half is the same drawing flipped, with its own nets
 proc latch_half {own cross mid in} {

@@ -74,8 +74,9 @@ that every failing item is on the pending list, `signoff/pending`, which gives e
 reason. CI (`.ci/run`) installs what it uses, builds from source, runs the tests, runs `signoff
 run` on every configuration in `signoff/` (the blocks' own beside the whole macro's), prints each
 bench's CPU time and prints `signoff/pending`. The CI run at c9260eb took 87 minutes on 8 cores
-and exited 1 on a detector run whose operating point failed (`detector_bench_core_op` in
-`signoff/pending`); the design notes (CI runs at 9f116bc and c9260eb) give where the time goes.
+and exited 1 on a detector run whose operating point failed; the detector bench now starts from a
+power-up (design notes, Detector bench from a power-up), and the design notes (CI runs at 9f116bc
+and c9260eb) give where the time goes.
 
 ## Results
 

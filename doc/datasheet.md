@@ -523,7 +523,7 @@ replica) use the kit's RF model, rfmode=1.
 |---|---|---|---|
 | buffer | 51.2 x 35.0 um (1,791 um2) | 38 MOS, 2 MIMs, 14 rppd segments | `signoff/buffer.toml` |
 | detector | 118.7 x 54.1 um (6,422 um2) | 19 MOS, 5 MIMs, 20 rhigh segments | `signoff/detector.toml` |
-| comparator | 45.2 x 35.2 um (1,592 um2) | 12 MOS, 1 MIM and 9 of the kit's standard cells (104 MOS) | `signoff/comparator.toml` |
+| comparator | 45.2 x 53.2 um (2,406 um2) | 14 MOS, 1 MIM and 9 of the kit's standard cells (104 MOS) | `signoff/comparator.toml` |
 
 The sizes are the bounding boxes of the GDS that `make layout` draws, read with KLayout's Python
 module. The paths that carry tank-frequency current, the buffer's coupling MIM to its

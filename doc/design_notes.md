@@ -1237,6 +1237,7 @@ so the latch pair's own mismatch wins. The comparator's own configuration judges
 the detector's normal output level only. The row is pending; the fix needs the comparator to
 decide right at an input level near vdd (a latch with less mismatch or an input pair that keeps
 its gain there), with a row of the comparator alone at that level.
+The fix that followed is in Comparator near vdd, and its tail held while disarmed.
 
 ## Crossing runs with all four blocks drawn
 `make -j4 crossings` ran once outside CI at 9f116bc, from the CI clone's build, with nothing else
@@ -1306,3 +1307,75 @@ deck with KLU, ngspice's transient operating point set by `optran 1 1 1 1n 200n 
 100n 0` gave no result within 300 s. The next step is an operating point for the core that does
 not depend on the solver, for example the tank common mode from the core bench's own run at the
 same corner and sample.
+
+## Detector bench from a power-up
+The detector bench solved two operating points: the enabled core's, for the tank common mode, and
+the transient's own, with the extracted comparator's latch and the sample flop in both. Each
+failed once in a CI run at ss_cold, mismatch sample 5 (the core's at c9260eb, the transient's at
+9635aa7), with KLU, and the comparator bench had already found the extracted latch's operating
+point failing every stepping method with KLU. The deck now runs in two passes. The first holds the
+enabled core alone with its tank loads and solves its operating point with the default solver; the
+latch and the flop are not in it. The second holds the detector, the comparator and the flop, raises
+every source from 0 V over its first 2 ns, so that its operating point is the one with every node at
+0 V, switches to KLU after its reset, and keeps its waveforms from 20 ns on, because det rises for
+about 0.1 ns while the supplies come up. Its first event stays at 80 ns. One correction to the
+notes of the run at c9260eb: `option klu` given before `reset` leaves ngspice on its default solver
+(a two-line deck prints the solver it uses); only after the reset does it switch, so the attempt
+recorded there as "default solver for the core, KLU for the transient" ran both on the default
+solver.
+
+With the comparator as it was, the new deck at ss_cold (signoff sim, five samples, all four blocks
+extracted with wire resistance) gave the old deck's figures: idle margin 26.24 mV against 26.17 mV
+at least, swing margin 37.16 mV, det 20.62 ns after arming, and the false alarm in sample 3. The off
+currents changed, because the disarmed windows now read a state the bench reaches through a
+transient rather than the operating point: 76 ns after the power-up the comparator's tail node,
+which floated while disarmed, sat at 0.83 V against 1.05 V at the operating point, the comparator
+drew 11.6 nA against 0.6 nA, and the detector's supply read -3.6 nA (a rerun of that sample's deck
+to 78 ns, both ways). At ff_hot the comparator's supply fell from 140 to 96 nA over the first
+disarmed window and again over the second; its figure, the worst window's mean, read 0.0990 to
+0.1029 uA in five samples, against 0.0997 uA at most in the CI run at 9f116bc and the row's 0.1 uA.
+
+## Comparator near vdd, and its tail held while disarmed
+With the tank held at vdd the detector's outputs sit within 0.03 V of vdd, where the comparator's
+input pair has little gain and the latch's own mismatch sets the offset. The comparator bench now
+decides 20 mV of both signs at 0.03 V below vdd too, beside 0.1 and 0.3 V, and `--at drop_mid=0.03`
+moves its threshold ramp there. Extracted offsets at 0.03 V below vdd, ten samples (signoff sim of
+signoff/comparator.toml):
+
+| Latch nMOS, pMOS; precharge | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 4/0.26, 2/0.26; 1/0.13 (before) | not run | -13 to 9 mV, one beyond the 20 mV ramp | not run |
+| 8/0.52, 4/0.52; 1/0.5 | one beyond 20 mV | -7 to 19 mV | one beyond 20 mV |
+| 16/1.04, 8/1.04; 1/0.5 | -7 to 15 mV | -5 to 9 mV | one beyond 20 mV |
+| 16/1.04, 8/1.04; 1/0.13 | -15 to 5 mV | -9 to 5 mV | -17 to 7 mV |
+| 16/0.26, 8/0.26; 1/0.13 (now) | -15 to 9 mV | -17 to 11 mV | -15 to 7 mV |
+
+Each redraw orders the extracted devices anew, so a sample number draws on other devices in each
+row. The sample beyond 20 mV in the second row had drawn 9.5 mV between the latch nMOS, 3.5
+sigma at that size (read from ngspice's expanded listing of that sample). On schematics with
+mismatch the precharge length narrowed the spread from 18 to 12 mV at 8/0.52, but the extracted
+runs did not repeat it. The 1.04 um latch regenerates far more slowly than the 0.26 um one, as its gain over its gate
+capacitance falls with the square of its length: in the detector bench both latch nodes then fell past the output buffers' threshold before
+they parted, det rose for about 1.5 ns at every decision, and detector_false_alarm read 1 in all
+15 samples. The latch is now four times as wide at its old length, which keeps its speed.
+
+The comparator's off current was at the row's limit before any of this. At the operating point
+with its inputs at vdd the schematic comparator draws 81 nA at ff_hot, 79 nA of it in the kit's
+cells. After each disarm its tail node, left floating, climbed back to vdd through the pair's
+subthreshold current, and the comparator drew 109 nA 35 to 55 ns after the disarm, 95 nA 75 to 95 ns
+after and 87 nA 175 to 195 ns after (schematic at ff_hot, inputs at 1.2 and 1.17 V, clk running). Two
+pMOS of 0.5/0.13 um, M13 and M14, one beside each half of the pair, now hold the tail at vdd while
+arm is low: 89, 85 and 82 nA at the same times. Each sits in an n-well island of its own at least
+2.28 um each way, because the kit's GDS reading takes a smaller island of n-well for a pnp, which
+the layout comparison then found in place of the transistor.
+
+With both changes the detector bench (signoff sim of signoff/mentank.toml, five samples at each of
+tt, ss_cold and ff_hot, all four blocks extracted with wire resistance) ran every sample and met
+every row: no false alarm in any of the 15 (ss_cold sample 3 included), idle margin 27.1 mV at
+least, swing margin 35.5 mV at least, det 20.07 to 20.75 ns after arming, detector off current
+0.0009 to 0.0226 uA, comparator off current 0.0019 to 0.0872 uA (ff_hot sample 4 the highest),
+latch nodes 0.10% of vdd from their rails at most. With the tail held, the detector's disarmed
+supply no longer reads below zero. The comparator's own bench (signoff sim of
+signoff/comparator.toml, ten samples at each corner) made no wrong decision at any of the three
+common modes, with thresholds at 0.2 V below vdd of -3 to 3 mV at tt and ss_cold and -7 to 3 mV at
+ff_hot. The comparator grew to 45.2 x 53.2 um (2,406 um2), its latch column being 16 um tall.
