@@ -355,9 +355,11 @@ judging it, for the reason given.
        on the loop-gain bench (seconds a corner) and the threshold fault on the detector alone. The
        model's DC sweep takes 0.1 V steps. CI prints each bench's CPU time and runs the block
        configurations beside the whole macro's, and the design notes keep a cost table.
-     - the CI log's per-bench CPU times; the design notes (CI runs at 9f116bc and c9260eb): 96
-       minutes with all four blocks extracted and the configurations one after another, 87 minutes
-       with the blocks' own beside the whole macro's, bound by about 34,900 CPU-s
+     - the CI log's per-bench CPU times; the design notes (CI runs at 9f116bc, c9260eb and
+       58047de): 96 minutes with all four blocks extracted and the configurations one after
+       another, 87 minutes with the blocks' own beside the whole macro's, bound by about 34,900
+       CPU-s, then 105 minutes and 40,366 CPU-s with the detector bench from a power-up and the
+       wider comparator
      - still open
    * - U1
      - rfmode=1 also turns on the kit's non-quasi-static model, and on every tank finger it made
@@ -397,10 +399,11 @@ judging it, for the reason given.
        100 minutes.
      - serious
      - The buffer is drawn with 38 fingers for the 104 first planned, the detector with 19 and the
-       comparator with 12 devices besides its standard cells. The CI run at 9f116bc took 96
+       comparator with 14 devices besides its standard cells. The CI run at 9f116bc took 96
        minutes: the whole macro holds 1,047 MOS devices, device evaluation is 72% of a wake-up
        run, and the wake-up bench's 16 runs are 43% of the CPU time. CI now runs the block
-       configurations beside the macro's run and took 87 minutes at c9260eb.
+       configurations beside the macro's run and took 87 minutes at c9260eb, and 105 minutes at
+       58047de, over the limit.
      - the design notes (CI run at 9f116bc, bench cost with the loads drawn); the CI log's per-bench
        CPU times
      - still open

@@ -1379,3 +1379,21 @@ supply no longer reads below zero. The comparator's own bench (signoff sim of
 signoff/comparator.toml, ten samples at each corner) made no wrong decision at any of the three
 common modes, with thresholds at 0.2 V below vdd of -3 to 3 mV at tt and ss_cold and -7 to 3 mV at
 ff_hot. The comparator grew to 45.2 x 53.2 um (2,406 um2), its latch column being 16 um tall.
+
+## CI run at 58047de
+The CI run on a clean clone with an empty HOME at 58047de exited 0 after 6290 s (105 minutes) on
+8 cores: building 54 s, testing 31 s, the whole macro 6199 s, and beside it the buffer 92 s, the
+comparator 1423 s, the detector 380 s and the core 1690 s. The buffer, comparator and detector
+ended SIGNOFF PASS, the core SIGNOFF OPEN (mirror_symmetry) and the whole macro SIGNOFF OPEN, with
+only the two divider rows failing, both pending. Every detector sample ran, and detector_false_alarm
+read 0 in all 15.
+
+The run is over the 90-minute limit. The whole macro's benches used 40,366 CPU-s against 34,870 at
+c9260eb: the detector bench 8,421 (6,227 before), the wake-up bench's 16 runs 15,970 (14,602), the
+clock bench 4,335 (3,898), the model 2,844 (2,187), the tuning bench 2,092 (1,835). The detector
+bench alone, with nothing beside it, had made 7,448 CPU-s in the run recorded in "Comparator near
+vdd"; the comparator's configuration beside the macro ran 1423 s against 929 s (its bench is 16%
+longer and its latch wider). Benches that did not change also read 11 to 30% more CPU-s, so part
+of the rise is the load of the configurations running beside each other on 8 cores. Not yet tried:
+the configurations one after another with this detector bench, fewer detector samples, or a shorter
+wake-up bench.
