@@ -318,8 +318,8 @@ foreach s {-1 1} {
     set ys [expr {$hold_y + 0.3}]
     rect metal1 [expr {$hs - 0.105}] [expr {$ys - 0.13}] [expr {$vdd_x + 0.15}] [expr {$ys + 0.13}]
     rect metal2 [expr {$vdd_x - 0.3}] [expr {$ys - 0.2}] [expr {$vdd_x + 0.3}] [expr {$ys + 0.2}]
-    rect via1 [expr {$vdd_x - 0.1}] [expr {$ys - 0.1}] [expr {$vdd_x + 0.1}] [expr {$ys + 0.1}]
-    rect via2 [expr {$vdd_x - 0.1}] [expr {$ys - 0.1}] [expr {$vdd_x + 0.1}] [expr {$ys + 0.1}]
+    via1 $vdd_x $ys 0
+    via2 $vdd_x $ys
     # at least 2.28 um each way: the kit's GDS reading takes a smaller n-well island for a pnp
     rect nwell [expr {$hold_x0 - 0.31}] [expr {$hold_y - 0.4}] [expr {$tx0 + 0.81}] [expr {$hold_y + 2.1}]
     # drain down to the tail strap and along it
