@@ -387,6 +387,9 @@ def ac_deck(header, netlist, loads, vdd, tune=True):
         "Rcp cp 0 1e12",
         "Rcn cn 0 1e12",
         "Iac_coil cn cp dc 0 ac 1",
+        # KLU cut this deck from 105 to 23 CPU-s at tt, with every impedance within 2e-7 (relative) of
+        # the default solver's
+        ".option klu",
         ".control",
         "set num_threads=1",
         "op",

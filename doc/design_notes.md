@@ -1397,3 +1397,42 @@ longer and its latch wider). Benches that did not change also read 11 to 30% mor
 of the rise is the load of the configurations running beside each other on 8 cores. Not yet tried:
 the configurations one after another with this detector bench, fewer detector samples, or a shorter
 wake-up bench.
+
+## Operating point of the mismatch wake-ups, and cheaper model decks
+The project's CI run on a5cd993 exited 1 after 5387 s: in the dead-tank bench at ss_cold, mismatch
+sample 5, ngspice ended "Transient op failed, timestep too small", so dead_tank_ready and
+dead_tank_detector had no value there. The same sample had run in the CI run at 58047de; the
+extracted core's device order differs from run to run (pending, extraction_order), so its draws
+did too. It did not repeat here: the dead-tank deck's operating point alone, at ss_cold with this
+extraction, converged for seeds 1 to 40, and for seed 5 with 60 random orders of the core's 434
+devices (171 to 2309 Newton iterations each; in most the direct Newton gave up after its 1000 and
+dynamic gmin stepping converged).
+
+The enabled core's operating point that KLU failed in the CI run at c9260eb (a copy of that run's
+deck) converged in 3.2 s with `.option gmin=1e-10` and in 8.4 s with `.option rshunt=1e12`. On the
+dead-tank deck at ss_cold, sample 4, the shunt made the operating point take 18,965 Newton
+iterations and about 190 s, against 1196 and about 11 s without it, so the wake-up and dead-tank
+benches, the two whole-macro benches with mismatch, now raise gmin to 1e-10 S instead; that deck
+then took 98.7 CPU-s against 109.3. With it, `signoff sim signoff/mentank.toml wakeup --corner
+tt` gave ready at 98.55 ns as before, final frequency 2342.69 MHz against 2342.66, gate_mv +0.353
+mV against -0.357 (the other gate is now the worse one by a few microvolts), and the residue
+before the kick 71.6 mV against 65.1 (no row reads it; it grows from the enable step's imbalance),
+against the CI run at 58047de. The dead-tank bench at ss_cold, five samples, kept ready and det
+low, with an idle margin of 24.85 to 28.88 mV.
+
+The model bench's AC deck (three sweeps of 2001 points) still used ngspice's default solver. With
+KLU it took 23 CPU-s against 105 at tt, and every impedance agreed within 2e-7 of the default
+solver's. The loop-gain bench, which uses the same deck, read 4.7365, 2.7037 and 4.3807 at tt,
+ss_cold and ff_hot in about 9 CPU-s a corner, against 4.7367, 2.7041 and 4.3810 in about 57 in
+the CI run at 58047de.
+
+signoff starts a configuration's runs in the order of its rows, and the detector's fifteen runs
+(430 to 750 s each) came last in the CI run at 58047de, so the run ended on them. The detector's
+rows and the typical wake-up now come first among the project's rows. Replaying that run's
+durations on 8 slots in both orders (a short script outside the project) gives 6066 s against
+6227 s.
+
+Tried and not kept: the detector bench with its step limit at 200 ps instead of 20 ps, so that
+the windows without swing take longer steps, took 443 CPU-s against 561 at tt, sample 1, with the
+margins within 0.2 mV and det's delay the same, but comparator_off_ua read 0.0099 uA against
+0.0055, a step-size effect on a row that reads 0.087 uA of its 0.1 uA at ff_hot.
