@@ -355,11 +355,12 @@ judging it, for the reason given.
        on the loop-gain bench (seconds a corner) and the threshold fault on the detector alone. The
        model's DC sweep takes 0.1 V steps. CI prints each bench's CPU time and runs the block
        configurations beside the whole macro's, and the design notes keep a cost table.
-     - the CI log's per-bench CPU times; the design notes (CI runs at 9f116bc, c9260eb and
-       58047de): 96 minutes with all four blocks extracted and the configurations one after
+     - the CI log's per-bench CPU times; the design notes (CI runs at 9f116bc, c9260eb, 58047de
+       and 24dd6c3): 96 minutes with all four blocks extracted and the configurations one after
        another, 87 minutes with the blocks' own beside the whole macro's, bound by about 34,900
        CPU-s, then 105 minutes and 40,366 CPU-s with the detector bench from a power-up and the
-       wider comparator
+       wider comparator, and 86 minutes and 34,945 CPU-s at 24dd6c3, still near three times the
+       30-minute aim
      - still open
    * - U1
      - rfmode=1 also turns on the kit's non-quasi-static model, and on every tank finger it made
@@ -403,7 +404,8 @@ judging it, for the reason given.
        minutes: the whole macro holds 1,047 MOS devices, device evaluation is 72% of a wake-up
        run, and the wake-up bench's 16 runs are 43% of the CPU time. CI now runs the block
        configurations beside the macro's run and took 87 minutes at c9260eb, and 105 minutes at
-       58047de, over the limit.
-     - the design notes (CI run at 9f116bc, bench cost with the loads drawn); the CI log's per-bench
-       CPU times
-     - still open
+       58047de, over the limit. The model's AC deck now runs on KLU and the detector's runs start
+       first; the CI run at 24dd6c3 took 86 minutes, under the limit.
+     - the design notes (CI runs at 9f116bc and 24dd6c3, bench cost with the loads drawn); the CI
+       log's per-bench CPU times
+     - covered

@@ -1436,3 +1436,18 @@ Tried and not kept: the detector bench with its step limit at 200 ps instead of 
 the windows without swing take longer steps, took 443 CPU-s against 561 at tt, sample 1, with the
 margins within 0.2 mV and det's delay the same, but comparator_off_ua read 0.0099 uA against
 0.0055, a step-size effect on a row that reads 0.087 uA of its 0.1 uA at ff_hot.
+
+## CI run at 24dd6c3
+The CI run on a clean clone with an empty HOME at 24dd6c3 exited 0 after 5176 s (86 minutes) on
+8 cores, under the 90-minute limit and near three times the 30-minute aim: building 44 s, testing
+26 s, the whole macro 5101 s, and beside it the buffer 82 s, the comparator 1173 s, the detector
+257 s and the core 1427 s. The buffer, comparator and detector ended SIGNOFF PASS, the core
+SIGNOFF OPEN (mirror_symmetry) and the whole macro SIGNOFF OPEN, with only the two divider rows
+failing, both pending. All 15 wake-up and 15 dead-tank samples ran.
+
+The whole macro's benches used 34,945 CPU-s against 40,366 at 58047de: the wake-up bench 14,216
+(15,970), the detector bench 7,119 (8,421), the clock bench 3,849 (4,335), the model 1,897
+(2,844, its AC deck now on KLU), the tuning bench 1,850 (2,092), the dead-tank bench 1,622
+(1,756) and the loop-gain bench 27 (212). Benches whose decks did not change fell by 3 to 12% as
+well, so part of the fall, like part of the rise before it, is the machine's load rather than the
+decks. The wake-up bench's 16 runs remain 41% of the CPU time.
