@@ -3,13 +3,7 @@
 .include stimulus.inc
 .include ../spice/mentank.spice
 .include macro.inc
-
-* This bench runs with mismatch. With KLU, one mismatch sample of the dead-tank bench at ss_cold
-* failed the whole macro's operating point (direct Newton, gmin and source stepping, then the
-* transient ramp), and an enabled core's operating point that KLU had failed in the same way
-* converged in 3 s with gmin raised from ngspice's 1e-12 to 1e-10 S. Such a conductance passes
-* 0.1 nA a volt, nothing beside the milliamperes of a wake-up.
-.option gmin=1e-10
+.include mismatch_op.inc
 
 * en rises inside the first clk_ref high phase (2.05 to 7.05 ns), so the clock gate passes an
 * edge right behind it. Ready comes about 99 ns after en at every corner, and the run stops

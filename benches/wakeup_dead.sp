@@ -6,13 +6,7 @@
 .include stimulus.inc
 .include ../spice/mentank.spice
 .include macro.inc
-
-* This bench runs with mismatch. With KLU, one mismatch sample of the dead-tank bench at ss_cold
-* failed the whole macro's operating point (direct Newton, gmin and source stepping, then the
-* transient ramp), and an enabled core's operating point that KLU had failed in the same way
-* converged in 3 s with gmin raised from ngspice's 1e-12 to 1e-10 S. Such a conductance passes
-* 0.1 nA a volt, nothing beside the milliamperes of a wake-up.
-.option gmin=1e-10
+.include mismatch_op.inc
 
 .param en_at=4n kick_at={en_at + 5n} vtune_v=0.6 vref_v=0.07
 .param trim0_v=0 trim1_v=0 trim2_v={vdd}
