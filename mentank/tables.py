@@ -13,7 +13,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_VIEWS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted", "extracted": "extracted"}
 
 # Command benches that simulate no netlist of their own, or only feed one to a model
-OWN_VIEWS = {"model": "model", "coil": "model", "sequencer": "RTL", "flow": "routed"}
+OWN_VIEWS = {"model": "model", "coil": "model", "sequencer": "RTL", "flow": "routed", "latchup": "drawn"}
 
 VIEW_WORDS = {
     "extracted": "every drawn block on the bench ({drawn}) from its extracted layout ({parasitics})",
@@ -29,6 +29,7 @@ VIEW_WORDS = {
     "model": "the project's Python model or the fitted coil network",
     "RTL": "the sequencer's RTL in Icarus",
     "routed": "the sequencer routed by the stock OpenROAD flow, timed in OpenSTA",
+    "drawn": "the GDS of each drawn block as `make layout` draws it",
 }
 
 BEGIN = re.compile(r"^<!-- generated (rows|figures|checks) (\w+)( \w+)?: ([^>]*?) -->$")
