@@ -8,7 +8,7 @@ decision comes about 20 ns after arming; neither changes a budget of the plan. A
 first circuit as built, read as netlists and waveforms, added the cases S1 to S13. A third review,
 of the drawn core, the model and the logic as built, added T1 to T10, and a review of the revised
 plan that followed it added U1 to U4, findings on the built macro added V1 and V2, and the
-co-simulated sequencer added W1. The table gives
+co-simulated sequencer added W1, and the drawn comparator X1. The table gives
 each failing case, its severity, the fix that the circuit carries and the run
 or test that covers it. "Covered" means that the named bench runs in CI and prints the figure;
 "pending" means that the run or part does not exist yet, and "still open" that it runs and misses;
@@ -434,4 +434,11 @@ judging it, for the reason given.
      - serious
      - Output cells stay transistors; make sequencer checks them against the gate netlist.
      - mentank/cosim_view.py in make sequencer; tests/test_cosim_view.py
+     - covered
+   * - X1
+     - The kit's LU.b passes a shape that touches a tie's reach, so the comparator's latch nMOS
+       lay 27.8 um from a tie.
+     - serious
+     - A tie between them on the axis, and a per-part check.
+     - latchup rows, tests/test_latchup.py
      - covered

@@ -437,6 +437,17 @@ foreach {s own cross mid in} {1 set_b reset_b mid_p inp -1 reset_b set_b mid_n i
 }
 set flip 1
 
+# Substrate tie on the axis between the latch nMOS halves, as long as their drains: the strip under
+# the tail stack alone leaves their top 8 um beyond the kit's 20 um latch-up reach (LU.b). Its Metal1
+# goes down the axis on Metal2 to the vss Metal1 between the tap strip and the tail stack.
+tap p -0.3 $latch_y 0.3 [expr {$latch_y + $latch_w}]
+set tie_via [expr {$latch_y + 0.3}]
+set vss_via [expr {$tap_y + 0.8}]
+via1 0 $tie_via
+via1 0 $vss_via
+rect metal2 -0.13 [expr {$vss_via - 0.25}] 0.13 [expr {$tie_via + 0.25}]
+claim metal2 vss 0 [expr {$vss_via - 0.25}] [expr {$tie_via + 0.25}]
+
 # Clock bar on Metal4 across the stack, which the latch risers of both halves cross alike. It
 # leaves for the channel left of the latch, clear of the flop output risers below.
 set clock_drop -4.6

@@ -581,7 +581,10 @@ replica) use the kit's RF model, rfmode=1.
 The sizes are the bounding boxes of the GDS that `make layout` draws, read with KLayout's Python
 module. The paths that carry tank-frequency current, the buffer's coupling MIM to its
 first inverter and the detector's taps to its follower gates, are drawn with via arrays, and
-their series resistance is counted by hand in the design notes (Tank loads drawn).
+their series resistance is counted by hand in the design notes (Tank loads drawn). The
+comparator's latch nMOS drains run 16 um up from the input pair, so a substrate tie as long as
+they are sits between them on the axis, wired down on Metal2 to the vss strip under the tail
+stack; without it their top 8 um lie more than 20 um from a tie.
 
 ![Buffer layout](buffer_layout.png)
 
