@@ -1738,5 +1738,59 @@ wake-up bench 15,401, the clock bench 6,882 (its tt run, two wake-ups with the t
 sequencer, 2899 CPU-s, which ran about 48 minutes), so the clock runs ended late and the core,
 tuning-gain and enable-phase runs after them. The power bench's tt run passed its default
 30-minute time-out, so active_power and the tt powerdown_every_corner run had no value; the
-bench now has 45 minutes, which no CI run has tried yet. Every other row with values was met
+bench now has 45 minutes, and the CI run at 207ea17 passed in 5979 s. Every other row with values was met
 but the pending clock_divider (150.029% at ss_cold) and divider_slow_hot (100.028%).
+
+## Run order and time-outs
+The CI runs at caffa0b, ee839df, b2c4ae5 and 9a5e3f3 in this and the next sections were made on
+commits that did not land, and their changes were committed again under other hashes: caffa0b's
+in "Comparator: substrate tie between the latch nMOS", ee839df's in "Run order longest first,
+longer time-outs for the model, tuning and clock benches", b2c4ae5's and 9a5e3f3's in "Detector
+followers and buffer first stage on the quasi-static model, 1 Tohm shunts in the disarmed DC
+decks". The latchup rows came before all of them and were in none of those runs.
+
+The CI run on a clean clone with an empty HOME at caffa0b exited 1 after 8155 s (136 minutes):
+the clock bench's tt run passed its 60-minute time-out and the model bench's tt command its 30
+minutes, and every other row with values was met but the pending clock_divider (at ss_cold) and
+divider_slow_hot. Run alone on
+the same machine afterwards, the two took 55.4 and 27.5 minutes. The whole macro's spec stage
+kept eight runs going until its last quarter hour, so it was bound by CPU time. Replayed on 8
+slots with each run's wall time from that run (a short script outside the project), the runs end
+at 7695 s in the order that signoff used; with the project's rows ordered so that their longest
+runs start first (the typical wake-up, the core and tuning-gain benches, the detector, the enable
+phase, then the short runs), at 7457 s; with every run sorted longest first, at 7452 s. The
+included specification's rows always start first. The project's rows now come in that order, and
+the rest is CPU time.
+
+The same machine ran a 140 ns slice of the detector bench's tt deck (its nominal run of `signoff
+sim` at caffa0b) by bare ngspice, one copy alone and then eight and ten copies side by side:
+
+| Copies | CPU-s each | Wall time |
+|---|---|---|
+| 1 | 70.9 | 71 s |
+| 8 | 88.3 to 91.6 | about 92 s |
+| 10 | 90.0 to 92.4 | 120 s |
+
+So a run costs about a quarter more CPU time when eight run at once, and ten runs on eight cores
+do no more work than eight. The detector's tt runs took 517 to 556 CPU-s in that CI run, and its
+nominal tt deck 344 CPU-s alone later the same day (384 CPU-s at 207ea17, before the comparator's
+axis tie, run beside it), so the tie did not slow the detector; the rest of the difference is the
+machine's speed over the day. The clock bench's time-out is now 90 minutes and the model bench's
+45, so that a slow machine does not void their tt runs; neither changes a figure.
+
+## CI run on the slowest day (ee839df)
+The CI run on a clean clone with an empty HOME at ee839df (the order and time-outs above) exited 1
+after 9120 s (152 minutes): building and testing 243 s, then the buffer 247 s, the comparator
+2913 s (2543 s at caffa0b, same layout), the crossed configuration 432 s and the detector 776 s,
+each SIGNOFF PASS, the core 1916 s, OPEN on the pending mirror_symmetry alone, and the whole
+macro 8875 s, SIGNOFF FAIL with 49 of 56 items passed. The tuning bench's ss_cold run passed its
+default 30 minutes with 17 of its 19 points written (the whole run took 1327 CPU-s at caffa0b),
+so tuning_low_edge, tuning_high_edge, tuning_overlap, swing and bank_stress had no value there;
+the bench now has 45 minutes. Every row with values was met but the pending clock_divider
+(150.045% at ss_cold) and divider_slow_hot (100.028%). Under its 90 minutes the clock bench's tt
+run used 3722 CPU-s and gave clock_typical 1162.5 MHz and a divide error of 0.036%; under its 45
+the model's tt command gave phase noise -120.4 dBc/Hz, model_startup 0.64% and model_amplitude
+0.78%. The whole macro's benches used 58,726 CPU-s against 51,810 at caffa0b, the wake-up bench
+21,416 against 18,314, so the machine was slower again. With the new order, eight runs were going
+until the last 290 s of the whole macro's 8787 s spec stage. At that day's speed the sign-off's
+CPU time alone, spread over eight cores, is over the 120-minute landing limit in any order.
