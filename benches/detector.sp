@@ -16,6 +16,12 @@ mentank detector and comparator bench
 * with too small a time step as arm rose; at 5e-4 both ran through (design notes, detector bench
 * at a looser relative tolerance).
 .option reltol=5e-4
+* While disarmed, the followers' drains sit between off devices and are held by leakage alone. On
+* the quasi-static model that left Newton's method taking about nine iterations a time point in
+* the typical run; a 1 Tohm shunt on every node gives such nodes a path, at about 1 pA a node,
+* which adds well under a nanoampere to the off currents read on the detector's and comparator's
+* supplies (design notes, detector followers on the quasi-static model).
+.option rshunt=1e12
 * Two stepped windows from 560 to 925 ns give the threshold's slope against vref, which no row
 * reads, so sign-off runs stop at 560 ns; make detector-threshold runs them (threshold_steps=1).
 .param threshold_steps=0

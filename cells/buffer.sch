@@ -24,12 +24,12 @@ C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l6 lab=head_p}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=en_b}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 0 0 0 {name=M1 l=0.25u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.25u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=head_p}
 C {lab_pin.sym} 20 30 0 1 {name=l10 lab=stage1_p}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=bias_p}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=M2 l=0.25u w=18u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.25u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=stage1_p}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l15 lab=bias_p}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1020 200 0 1 {name=l36 lab=vss}
 T {C1 216 fF: the stage-1 gate, with Miller, takes about a third of the swing} 30 -410 0 0 0.2 0.2 {}
 T {R1 about 31 kohm: the bias loop crosses over near 160 MHz, far below the band} 430 -410 0 0 0.2 0.2 {}
 T {M3 header, off with buf_en low while M4 holds stage 1 and its bias low. 24 um keeps its drop small at ss_cold and leaks about 75 nA at ff_hot} 30 -210 0 0 0.2 0.2 {}
-T {M1, M2 at L = 0.25 um: lower threshold and output conductance than at 0.13 um, for gain at ss_cold} 30 -10 0 0 0.2 0.2 {}
+T {M1, M2 at L = 0.25 um: lower threshold and output conductance than at 0.13 um, for gain at ss_cold. On the quasi-static model: at 2 fingers the kit's RF model gave a 2.5 ps faster rising edge at ss_cold, so the edge rows are judged on the slower model} 30 -10 0 0 0.2 0.2 {}
 T {M2 is strong for its ratio, so the bias sits below mid-rail and clk spends about 55% of each period low} 30 190 0 0 0.2 0.2 {}
 T {M5 to M8 taper to the divider clock pin, the flop clock pin plus its wire. M6 is wide for the clk rising edge at ss_cold} 630 -10 0 0 0.2 0.2 {}
 T {tankn dummy: a copy of the tankp path, so both tank nodes see the same load} 1600 -560 0 0 0.3 0.3 {}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 1620 -230 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1620 -170 0 1 {name=l42 lab=head_n}
 C {lab_pin.sym} 1580 -200 0 0 {name=l43 lab=en_b}
 C {lab_pin.sym} 1620 -200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1600 0 0 0 {name=M11 l=0.25u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M11 l=0.25u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=head_n}
 C {lab_pin.sym} 1620 30 0 1 {name=l46 lab=stage1_n}
 C {lab_pin.sym} 1580 0 0 0 {name=l47 lab=bias_n}
 C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 200 0 0 {name=M12 l=0.25u w=18u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M12 l=0.25u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l49 lab=stage1_n}
 C {lab_pin.sym} 1620 230 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1580 200 0 0 {name=l51 lab=bias_n}

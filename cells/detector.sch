@@ -49,23 +49,23 @@ C {lab_pin.sym} 320 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l28 lab=hold_replica}
 C {lab_pin.sym} 280 0 0 0 {name=l29 lab=pbias}
 C {lab_pin.sym} 320 0 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 600 0 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
-T {M8 to M11 followers, bulk on source for headroom at ss_cold, 8 um wide so that the valley current stays in weak inversion. Two 4 um fingers each, with rfmode=1 because their gates sit on the tank and its centre} 630 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M8 to M11 followers, bulk on source for headroom at ss_cold, 8 um wide so that the valley current stays in weak inversion. Two 4 um fingers each, on the quasi-static model: the RF model moved the detector's margins by 0.6 mV or less and cost the whole-macro benches about a third of their time} 630 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 lab=hold_peak}
 C {lab_pin.sym} 620 30 0 1 {name=l32 lab=follow_d}
 C {lab_pin.sym} 580 0 0 0 {name=l33 lab=tankp}
 C {lab_pin.sym} 620 0 0 1 {name=l34 lab=hold_peak}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 900 0 0 0 {name=M9 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M9 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l35 lab=hold_peak}
 C {lab_pin.sym} 920 30 0 1 {name=l36 lab=follow_d}
 C {lab_pin.sym} 880 0 0 0 {name=l37 lab=tankn}
 C {lab_pin.sym} 920 0 0 1 {name=l38 lab=hold_peak}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1200 0 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l39 lab=hold_replica}
 C {lab_pin.sym} 1220 30 0 1 {name=l40 lab=follow_d}
 C {lab_pin.sym} 1180 0 0 0 {name=l41 lab=centre}
 C {lab_pin.sym} 1220 0 0 1 {name=l42 lab=hold_replica}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1500 0 0 0 {name=M11 l=0.13u w=8u ng=2 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M11 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l43 lab=hold_replica}
 C {lab_pin.sym} 1520 30 0 1 {name=l44 lab=follow_d}
 C {lab_pin.sym} 1480 0 0 0 {name=l45 lab=centre}

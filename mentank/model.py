@@ -436,6 +436,11 @@ def dc_deck(header, netlist, loads, vdd):
         f"Vtail xdut.tail 0 {TAIL_V[0]}",
         # Keep the default solver here. With KLU the sweep's first point failed every DC method
         # at ss_cold on the core extracted with wire resistance.
+        # The disarmed loads hold some nodes by leakage alone. With the detector's followers on the
+        # quasi-static model, the first point at ss_cold with the tail at 0.2 V failed both gmin
+        # methods and stayed in source stepping for over 40 minutes; a 1 Tohm shunt on every node
+        # gives such nodes a path, at about 1 pA a node against the sweep's milliamperes.
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set appendwrite",

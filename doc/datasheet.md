@@ -568,9 +568,10 @@ Each of the three tank-side blocks is drawn by a Magic script of its own in `lay
 core's style, and every bench of the whole macro simulates it extracted with wire resistance.
 The differential parts are drawn once and mirrored about the block's vertical axis: the buffer's
 live stage on tankp and its dummy on tankn, which is a true copy, the detector's peak followers
-and its replica follower, and the comparator's input pair and latch. The devices whose gates sit
-on the tank (the buffer's first stage behind its coupling MIM, the detector's followers and the
-replica) use the kit's RF model, rfmode=1.
+and its replica follower, and the comparator's input pair and latch. The buffer's first stage and
+the detector's followers, whose gates sit on the tank, use the kit's quasi-static model, which
+gives the buffer slower edges than its RF model (design notes, "Buffer first stage on the
+quasi-static model").
 
 | Block | Size | Devices drawn | Own configuration |
 |---|---|---|---|

@@ -1044,7 +1044,8 @@ ps without it (buffer bench, schematic), over the 30 ps limit. Every device at 2
 ps, and M1 and M2 back at 10 and 9 fingers 38.3 ps, because the edge follows the first stage's
 duty cycle. The drawn set (M3 2, M1 2, M2 2, M4 1, M5 4, M6 1, M7 4, M8 2 fingers a side) gives
 27.3 ps on the schematic and 25.4 ps extracted at ss_cold, with 38 MOS devices in all. The plain
-kit symbols do not pass rfmode into the netlist, so M1, M2, M11 and M12 use the kit's RF symbols.
+kit symbols do not pass rfmode into the netlist, so M1, M2, M11 and M12 used the kit's RF symbols;
+they are now on the quasi-static model (section "Buffer first stage on the quasi-static model").
 
 The loop-gain probe of the buffer bench looked for gates on the net bias_p by its exact name. With
 wire resistance the gates sit on pieces of the net (bias_p__label0xt2), so the bench stopped with
@@ -1062,6 +1063,8 @@ the replica too so that it stays a copy of the peak followers. On the macro's de
 to 33.1 mV, and the run cost 223 CPU-s against 88, because rfmode=1 also turns on the kit's
 non-quasi-static model (112,130 time points against 49,255). The two runs without rfmode were
 ngspice reruns of the same deck with the netlist edited, not signoff runs.
+The followers are now on the quasi-static model (section "Detector followers on the
+quasi-static model").
 
 Layout rules met while drawing: a 1.4 um stack from a resistor contact up to TopMetal1 left no room
 for a TopVia1 cut once inset, so the comparison found the resistor's tank end open (the stack is
@@ -1746,8 +1749,7 @@ The CI runs at caffa0b, ee839df, b2c4ae5 and 9a5e3f3 in this and the next sectio
 commits that did not land, and their changes were committed again under other hashes: caffa0b's
 in "Comparator: substrate tie between the latch nMOS", ee839df's in "Run order longest first,
 longer time-outs for the model, tuning and clock benches", b2c4ae5's and 9a5e3f3's in "Detector
-followers and buffer first stage on the quasi-static model, 1 Tohm shunts in the disarmed DC
-decks". The latchup rows came before all of them and were in none of those runs.
+followers and buffer first stage on the quasi-static model, 1 Tohm node shunts". The latchup rows came before all of them and were in none of those runs.
 
 The CI run on a clean clone with an empty HOME at caffa0b exited 1 after 8155 s (136 minutes):
 the clock bench's tt run passed its 60-minute time-out and the model bench's tt command its 30
@@ -1794,3 +1796,108 @@ the model's tt command gave phase noise -120.4 dBc/Hz, model_startup 0.64% and m
 21,416 against 18,314, so the machine was slower again. With the new order, eight runs were going
 until the last 290 s of the whole macro's 8787 s spec stage. At that day's speed the sign-off's
 CPU time alone, spread over eight cores, is over the 120-minute landing limit in any order.
+
+## Detector followers on the quasi-static model
+After the CI run at ee839df, copies of the typical wake-up run folder (`signoff sim
+signoff/mentank.toml wakeup --corner tt --samples 0`, all four blocks extracted with wire
+resistance) were run for their first 25 ns by bare ngspice with `rusage all`, once as drawn and
+once with rfmode=1 taken off the devices of one or more blocks in the extracted netlist (the
+CPU-s with one to eight copies sharing the machine, so the time points are the firmer measure):
+
+| RF model on | CPU-s | Accepted time points | Rejected time points | Newton iterations |
+|---|---|---|---|---|
+| varactors, buffer first stage, detector followers (as drawn then) | 125.5 | 3719 | 553 | 14,048 |
+| varactors and buffer first stage | 99.7 | 2812 | 216 | 10,448 |
+| varactors and detector followers | 127.3 | 3701 | 532 | 13,812 |
+| detector followers alone | 133.2 | 3780 | 543 | 14,062 |
+| buffer first stage alone | 100.1 | 2859 | 234 | 10,638 |
+| varactors alone | 89.1 | 2577 | 4 | 8,840 |
+| none | 73.6 | 2562 | 0 | 8,793 |
+
+The cost of a device on the kit's RF model is not its own evaluation but the time steps it
+forces: the non-quasi-static charge of a device that switches on and off every tank cycle (the
+peak followers conduct near the peaks, the buffer's first stage is an inverter) is rejected by
+the truncation test hundreds of times, while the 52 varactor fingers, which never turn off, cost
+their evaluation alone. The same copies with chgtol 1e-12 or 1e-11, abstol 1e-10, vntol 1e-5,
+itl4 40 or trtol 10 took the same steps; trtol changed nothing at all, as with XSPICE devices in
+the deck ngspice takes xtrtol, which the view sets.
+
+The design review asked for the RF model on the varactors, whose loss it carries, and kept the
+pairs and bank switches off it, where its effect was about 1% of the tank loss. The followers
+were put on it when the detector was drawn, because their gates sit on the tank; the buffer's
+first stage because it made the edge at ss_cold, a limit of the specification, 11 ps slower on
+the schematic buffer of 51 fingers. The
+followers M8 to M11 now use the quasi-static model, as the pairs do, and so does the buffer's
+first stage (next section). Both ways, on the same build (`signoff sim signoff/mentank.toml detector --corner
+tt,ss_cold,ff_hot --samples 0` and `signoff sim signoff/mentank.toml wakeup --corner tt --samples
+0`, extracted, runs sharing the machine):
+
+| Figure | RF model | Quasi-static |
+|---|---|---|
+| detector idle margin, tt / ss_cold / ff_hot | 31.974 / 28.021 / 34.542 mV | 31.805 / 27.613 / 34.511 mV |
+| detector swing margin, tt / ss_cold / ff_hot | 43.860 / 39.075 / 38.727 mV | 44.487 / 39.652 / 39.251 mV |
+| det after arm, tt / ss_cold / ff_hot | 20.264 / 20.712 / 20.070 ns | 20.267 / 20.712 / 20.071 ns |
+| detector off current, ff_hot | 0.0215 uA | 0.0211 uA |
+| detector bench CPU-s, tt / ss_cold / ff_hot | 252 / 310 / 205 | 432 / 238 / 150 |
+| wake-up at tt: ready | 98.577 ns | 98.579 ns |
+| wake-up at tt: ready less amplitude settled | 91.558 ns | 91.344 ns |
+| wake-up at tt: final swing | 0.7873 V | 0.7841 V |
+| wake-up at tt: final frequency | 2324.9 MHz | 2319.7 MHz |
+| wake-up at tt: varactor gate at ready | -0.549 mV | -0.865 mV |
+| wake-up at tt: CPU-s | 793 | 500 |
+
+The margins move by 0.6 mV or less against their 20 mV bar. The quasi-static model gives the
+followers about 10 fF more differential capacitance while they conduct, so the running tank is
+5.2 MHz (0.22%) lower: pessimistic for the band's top and for clock_typical's lower bound,
+optimistic by as much for the band's bottom, whose margin was 87 MHz in the CI run at e26b91c.
+The detector bench's tt run took more Newton iterations on the quasi-static model (268,984
+against 152,415, with 29,347 time points against 45,271, rerun by bare ngspice with `rusage
+all`), so that bench is not cheaper as a whole; the whole-macro benches, which run the followers
+for every tank cycle after arming, are.
+
+## Buffer first stage on the quasi-static model
+The CI run on a clean clone with an empty HOME at b2c4ae5 (the followers above) exited 1 after
+4862 s: every configuration but the whole macro's as before (the buffer 132 s, the comparator
+1800 s, the crossed configuration 262 s and the detector 142 s, SIGNOFF PASS; the core 919 s,
+OPEN on the pending mirror_symmetry), and the whole macro SIGNOFF FAIL with 52 of 56 items, the
+two pending divider rows and phase_noise and model_amplitude, which had no value at ss_cold: the
+model's DC sweep there did not finish within the bench's 45 minutes. Its first point with the
+tail at 0.2 V failed both gmin methods and went on to source stepping, where a copy of the deck
+with the followers back on the RF model passed the same sweep in under 90 s. The disarmed
+detector in the model's tank loads holds its follower drains between off devices; the DC deck
+now puts 1 Tohm on every node (`rshunt`, as the model's wake-up deck already did), and the copy
+with it passed the sweep in under 100 s with every current within 1.5 uA of the RF-model copy's
+(largest 141 mA). The detector bench's typical run, which took 432 CPU-s against 252 on the RF
+model, had the same cause: a bare ngspice copy took 268,984 Newton iterations for 29,347 time
+points, and with the shunt 74,765 for 28,740, in 96 CPU-s against 287 for the RF-model copy.
+Its margins and det time agree to 0.001 mV and 0.0001 ns; the off currents it reads rise by
+0.16 nA (detector) and 0.43 nA (comparator) through the shunts. The bench now holds the shunt.
+
+Every other bench ran. The whole macro's benches used 26,405 CPU-s as CI printed them (the model
+bench's 1,435 hold its ss_cold command only up to the last log it wrote), against 41,586 at 47b0be4 on a machine as fast (the buffer's
+configuration took 132 s against 117 s there): the wake-up bench 9,691 against 15,401, the clock
+bench 3,724 against 6,882. Figures moved as above: clock_typical 1159.87 MHz (1162.5 MHz at
+ee839df), the smallest detector swing margin 33.8 mV at ff_hot sample 4.
+
+The buffer's first stage (M1, M2 and the dummy side's M11, M12) was on the RF model for its
+edge: on the schematic buffer of 51 fingers the RF model made the rising edge at ss_cold 11 ps
+slower. On the drawn buffer of 2 fingers it is the other way round. `signoff sim
+signoff/buffer.toml buffer --corner ss_cold,tt,ff_hot` on the extracted buffer, both ways, in a
+scratch copy of the tree:
+
+| Figure, ss_cold / tt / ff_hot | RF model | Quasi-static |
+|---|---|---|
+| rising edge | 25.165 / 15.866 / 13.944 ps | 27.638 / 16.124 / 14.173 ps |
+| falling edge | 22.730 / 15.774 / 13.551 ps | 23.306 / 15.900 / 13.668 ps |
+| shortest low phase | 0.24099 / 0.22786 / 0.23528 ns | 0.24889 / 0.22836 / 0.23572 ns |
+| phase margin | 82.2 / 87.8 / 90.3 deg | 83.7 / 88.6 / 90.8 deg |
+| self-bias settling | 6.014 / 6.038 / 5.478 ns | 6.014 / 5.998 / 5.502 ns |
+
+The quasi-static model gives the slower edges, so the buffer's edge rows are judged on the
+pessimistic side (27.6 ps against the 30 ps limit at ss_cold), and `signoff run
+signoff/buffer.toml` passed on it. The typical wake-up with both the followers and the buffer's
+first stage on the quasi-static model (`signoff sim signoff/mentank.toml wakeup --corner tt
+--samples 0`, the same scratch copy, beside the CI run) took 414 CPU-s and gave ready 98.582 ns,
+0.7833 V and 2316.4 MHz, 3.3 MHz below the followers' change alone: the running tank sees a
+little more of the buffer's gate capacitance, which lowers clock_typical by about 1.7 MHz.
+The first stage now uses the quasi-static model; only the varactors stay on the RF model.
