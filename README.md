@@ -77,10 +77,15 @@ run` on every configuration in `signoff/` (the blocks' own and the crossed passi
 bench's CPU time and prints `signoff/pending`. The CI run at e26b91c took 107 minutes on 8 cores and the
 one at 54f1ac2 had not ended after 123; with the sequencer's logic co-simulated in the wake-up
 and dead-tank benches, the one at 47b0be4 exited 1 after 109 minutes (the power bench's tt run passed its 30-minute
-time-out, now 45 minutes, untried in CI), under the 120-minute
-landing limit and far over the 30-minute aim (`ci_time` in `signoff/pending`); the design notes
-(CI runs at 9f116bc, c9260eb, 58047de, 24dd6c3, e26b91c, 54f1ac2, cc78987 and 47b0be4) give where
-the time goes.
+time-out, now 45 minutes), the one at 207ea17 passed in 100 minutes (5979 s), the one at caffa0b exited 1
+after 136 minutes on a slow day (the clock and model benches' tt runs passed their time-outs, now 90 and 45
+minutes), and the one at ee839df exited 1 after 152 minutes on a slower one (the tuning bench's ss_cold run
+passed its 30-minute time-out, now 45 minutes). With the detector's followers and the buffer's first stage on the
+kit's quasi-static model, the one at 9a5e3f3 passed in 80 minutes (4818 s), its whole macro's benches using 29%
+less CPU time than at 47b0be4 on a machine as fast: under the 120-minute landing limit, which a slow day may
+still pass, and far over the 30-minute aim (`ci_time` in `signoff/pending`); the design notes
+(CI runs at 9f116bc, c9260eb, 58047de, 24dd6c3, e26b91c, 54f1ac2, cc78987, 47b0be4, caffa0b, ee839df and
+9a5e3f3) give where the time goes.
 
 ## Results
 

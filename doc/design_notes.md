@@ -1901,3 +1901,31 @@ first stage on the quasi-static model (`signoff sim signoff/mentank.toml wakeup 
 0.7833 V and 2316.4 MHz, 3.3 MHz below the followers' change alone: the running tank sees a
 little more of the buffer's gate capacitance, which lowers clock_typical by about 1.7 MHz.
 The first stage now uses the quasi-static model; only the varactors stay on the RF model.
+
+## CI run at 9a5e3f3
+The CI run on a clean clone with an empty HOME at 9a5e3f3 (the two sections above) exited 0
+after 4818 s (80 minutes): building and testing 124 s, then the buffer 119 s, the comparator
+2611 s, the crossed configuration 271 s and the detector 151 s, each SIGNOFF PASS, the core
+1161 s, OPEN on the pending mirror_symmetry (4.104 fF) alone, and the whole macro 4693 s, SIGNOFF
+OPEN with 54 of 56 spec items met and every fault caught; the two open items are the pending
+clock_divider (150.098% at ss_cold) and divider_slow_hot (100%). The model's DC sweeps finished
+at every corner: phase noise -120.4, -125.1 and -118.6 dBc/Hz, model_startup 0.51% at tt.
+clock_typical was 1158.27 MHz, buffer_clock_rise 27.63 ps at ss_cold, active_power 4.75 mW,
+powerdown_current 1.103 uA, and the smallest detector idle margin 26.1 mV (ss_cold sample 5).
+
+The whole macro's benches used 29,467 CPU-s: the wake-up bench 9,772 (9,691 at b2c4ae5), the
+clock bench 3,943 (3,724), the tuning bench 2,762 (1,931), the model 2,524, the detector bench
+2,524 (3,463, its shunts), the tuning-gain bench 1,593 (1,089) and the core bench 1,613 (1,235).
+So the buffer's first stage on the quasi-static model did not lower the CPU time as a whole: the
+wake-up runs at ss_cold took 641 to 674 CPU-s against 871 to 883, but those at ff_hot 604 to 625
+against 445 to 454, and the tuning runs took longer. The first 25 ns of the ff_hot sample 1 deck,
+rerun by bare ngspice both ways, took the same steps (2598 and 2609 accepted time points), so
+the difference lies later in the runs; it was not pursued. The buffer keeps the quasi-static
+model for its slower, pessimistic edges. Against the CI run at 47b0be4, on a machine about as
+fast (the buffer's configuration 117 s there, 119 s here), the whole macro's benches use 29% less
+CPU time (41,586 CPU-s there). In the CI run at ee839df, the slowest day seen, the configurations
+whose circuits have not changed since took 1.1 to 2.1 times as long as here (the comparator 2913
+against 2611 s, the crossed configuration 432 against 271 s, the buffer 247 against 119 s); scaled
+alike, this run would come to about 90 to 170 minutes, so whether CI lands within the 120-minute
+limit still depends on the machine's speed.
+
