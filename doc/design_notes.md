@@ -1929,3 +1929,17 @@ against 2611 s, the crossed configuration 432 against 271 s, the buffer 247 agai
 alike, this run would come to about 90 to 170 minutes, so whether CI lands within the 120-minute
 limit still depends on the machine's speed.
 
+
+## CI run at 3c559ea
+The CI run on a clean clone with an empty HOME at 3c559ea, the first with the latchup rows,
+exited 0 after 3046 s (51 minutes): building and testing 85 s, then the buffer 81 s, the
+comparator 1541 s, the crossed configuration 206 s and the detector 104 s, each SIGNOFF PASS,
+the core 793 s, OPEN on the pending mirror_symmetry (4.104 fF) alone, and the whole macro 2960 s,
+SIGNOFF OPEN with 58 of 60 items passed and 4 of 4 faults caught. The two open rows are the
+pending clock_divider (150.092% at ss_cold) and divider_slow_hot (100%). The latchup rows gave
+15.60 um (osc_core), 13.00 um (buffer), 3.00 um (detector) and 6.22 um (comparator) against 20 um.
+The whole macro's benches used 19,191 CPU-s (wake-up 6,293, clock 2,549), against 29,467 at
+9a5e3f3 with the same circuits, and the comparator's configuration took 1541 s against 2611 s
+there, so the machine was about 1.5 times as fast that day. The figures agree with those at
+9a5e3f3 within 0.1%: clock_typical 1158.3 MHz, buffer_clock_rise 27.63 ps at ss_cold,
+active_power 4.75 mW, powerdown_current 1.103 uA, phase noise -118.55 dBc/Hz at ff_hot.
